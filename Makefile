@@ -1,0 +1,42 @@
+# robustbiaspump build
+
+CONFIG := signoff/robustbiaspump.toml
+CORNER := tt_27C_3v3
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/counter_cosim.so
+COSIM_TOP := counter_cosim
+COSIM_SRC := rtl/$(COSIM_TOP).sv rtl/counter.sv
+
+.PHONY: all cosim sim test signoff clean python-deps
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its output after the first *.v argument and ignores *.sv,
+# so the wrapper is passed through a *.v link. ngspice exits with 0 even
+# when vlnggen fails, so the recipe checks for the library at the end.
+$(COSIM_LIB): $(COSIM_SRC)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s $(abspath rtl/$(COSIM_TOP).sv) $(COSIM_DIR)/$(COSIM_TOP).v
+	cd $(COSIM_DIR) && ngspice -- vlnggen -j 2 --x-initial 0 --top-module $(COSIM_TOP) \
+		$(COSIM_TOP).v $(abspath rtl/counter.sv)
+	test -f $@
+
+# pump bench at one corner, without the mismatch samples
+sim: cosim
+	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 0
+
+test: python-deps
+	python3 -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+python-deps:
+	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install --quiet numpy pytest

@@ -1,0 +1,61 @@
+* MIM stack bench, inner plates offset
+
+.include cells/balance.sp
+
+* C3 and C4 stack voltages in steady boost, scaled from the ff pump run (6.1 V and 9.2 V at 3.6 V)
+.param stack3={1.70*vdd} stack4={2.56*vdd}
+
+* The clocks are stopped here. Each stack sits between a grounded bottom and a DC top node,
+* which is what it sees on average in steady boost.
+VTOP3 top3 0 {stack3}
+VTOP4 top4 0 {stack4}
+
+* C3, two 2 pF units with their balancing elements, as in pump_core
+XC3A mid3 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XC3B top3 mid3 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xbalance3a mid3 0 balance
+xbalance3b top3 mid3 balance
+CP3 mid3 0 32.2f
+
+* C4, three 3 pF units with their balancing elements
+XC4A low4 0 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC4B high4 low4 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC4C top4 high4 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xbalance4a low4 0 balance
+xbalance4b high4 low4 balance
+xbalance4c top4 high4 balance
+CP4L low4 0 39.6f
+CP4H high4 0 39.6f
+
+* MIM leakage at a 5:1 ratio, 5 fA in the lower units and 1 fA in the upper ones
+* The kit's MIM model has no leakage, so these stand for it.
+ILEAK3A mid3 0 5f
+ILEAK3B top3 mid3 1f
+ILEAK4A low4 0 5f
+ILEAK4B high4 low4 1f
+ILEAK4C top4 high4 1f
+
+* Start with the inner plates offset so that one unit of each stack holds 5.1 V.
+.ic v(mid3)=5.1 v(low4)=5.1 v(high4)={5.1 + (stack4 - 5.1)/2}
+
+.tran 100u 300m 0 1m uic
+
+* unit voltages after 300 ms
+.meas tran unit3a find v(mid3) at=300m
+.meas tran unit3b find par('v(top3)-v(mid3)') at=300m
+.meas tran unit4a find v(low4) at=300m
+.meas tran unit4b find par('v(high4)-v(low4)') at=300m
+.meas tran unit4c find par('v(top4)-v(high4)') at=300m
+.meas tran settled_stress_ratio param='max(max(max(unit3a, unit3b), max(unit4a, unit4b)), unit4c)/5.0'
+.meas tran split_error_mv param='1e3*max(abs(unit3a - stack3/2), max(abs(unit4a - stack4/3), abs(unit4c - stack4/3)))'
+
+* time for the offset units to fall below 4.0 V, 80 % of their rating
+.meas tran recovery3 when v(mid3)=4.0 fall=1
+.meas tran recovery4 when v(low4)=4.0 fall=1
+.meas tran recovery_ms param='1e3*max(recovery3, recovery4)'
+
+* balancing current drawn from the top of each stack
+.meas tran string3_pa find par('-i(VTOP3)*1e12') at=300m
+.meas tran string4_pa find par('-i(VTOP4)*1e12') at=300m
+
+.end

@@ -1,0 +1,20 @@
+* Deep n-well junctions of the transfer diodes
+
+* Simulation only. Magic extracts a plain deep n-well as area capacitance and not as a diode, so these
+* stay out of pump_core and are attached at its ports n1 to n4, for the schematic and the extraction alike.
+* D0's deep n-well sits on vss and has no junction. Each well is drawn 6 um by 6 um (36 um2, 24 um).
+
+* The kit's sidewall charge in this diode stops ngspice with a timestep too small once the counter's
+* XSPICE elements force trtol to 1, so each well is given as an equivalent area with no perimeter:
+* 36 um2 plus 24 um times jsw/js (13.29 um), which keeps the forward current exact. That area gives
+* 3.6 to 5.1 fF less than the drawn well between 3 V and 10 V of reverse bias, so 4 fF is added back.
+.subckt dnw_junctions n1 n2 n3 n4 vss
+XJ1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=355 perim=0
+XJ2 vss n2 sky130_fd_pr__model__parasitic__diode_ps2dn area=355 perim=0
+XJ3 vss n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=355 perim=0
+XJ4 vss n4 sky130_fd_pr__model__parasitic__diode_ps2dn area=355 perim=0
+CSW1 n1 vss 4f
+CSW2 n2 vss 4f
+CSW3 n3 vss 4f
+CSW4 n4 vss 4f
+.ends dnw_junctions
