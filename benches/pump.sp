@@ -114,12 +114,15 @@ let switch_error_periods = (t_switch - t_release)/$clock_period - 500
 print switch_error_periods
 
 * reset run, len = 3, rst_n falls 0.25 T into period 20 while phi1 is high
+* The switch must open only after phi1 has fallen, so reset_open_lag_ns is positive.
 alterparam len=3
 alterparam tfall=103.75u
 reset
 tran 10n 150u 0 100n uic
 write reset.raw
 meas tran t_fall when v(rst_n)=$logic_threshold fall=1
+meas tran t_phi1_low when v(xdut.xcore.phi1)=$supply_threshold fall=1 td=$&t_fall
 meas tran t_open when v(xdut.xcore.xbypass.gate)=$supply_threshold fall=1 td=$&t_fall
-meas tran reset_phi1_v find v(xdut.xcore.phi1) at=$&t_open
+let reset_open_lag_ns = (t_open - t_phi1_low)*1e9
+print reset_open_lag_ns
 .endc

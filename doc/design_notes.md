@@ -18,7 +18,7 @@ The hold run (len = 0) is the first run of the pump bench, before any run has se
 
 With the feedback inverters of nocdrv drawn with an 8 um pull-down, the output of each NOR gate coupled its 3.3 V swing into the weakly held feedback node through the gate capacitance of the NOR's input devices. fb1 fell to -0.69 V at every clock edge, and with the counter's XSPICE elements in the deck ngspice stopped with a timestep too small at the NOR output a2.
 
-The feedback gate now sits at the rail end of each NOR's PMOS stack, and the feedback inverters use 0.42/1 devices. The undershoot is 15 mV at every corner (nocdrv block run at tt, ss 3.0 V -20 C and ff 3.6 V 85 C, 1 nF-class ideal loads of 1.1 pF and 2.1 pF). The dead time came out at 33 to 43 ns over those corners.
+The feedback gate now sits at the rail end of each NOR's PMOS stack, and the feedback inverters use 0.42/1 devices. In the nocdrv block bench (`signoff sim signoff/robustbiaspump.toml nocdrv`, ideal loads of 1.1 pF and 2.1 pF) the undershoot is now 9 to 26 mV, and the dead time is 36 to 40 ns at tt, ss and ff, 32 ns at ss with 3.6 V and 46 ns at ff with 3.0 V.
 
 ## Timestep too small at the slow corner
 
@@ -30,6 +30,12 @@ Each deep n-well junction is now given as an equivalent area with no perimeter. 
 
 At ss and -20 C the bypass gate rose above vdd/2 for a moment while the supplies ramped, before the level shifters had resolved, and the first-rise measurement read a switch error of -501 periods. Node 1 sits at vss at that time, so the pulse does no harm. switch_error_periods is now taken at the gate's last rise in the boost run, and the gate's level at the release of rst_n is printed beside it (boost_gate_v).
 
+## Floating MIM stack plates
+
+The inner plates of the C3 and C4 stacks had no DC path, so their split was set by charge at power-up and then by MIM leakage, which the kit's model does not have. A transient of the bare stacks with femtoampere leakage sources could not show this either, because the floating plates drift by ngspice's charge tolerance from step to step, which is far larger than the leakage. The hazard rests on the hand calculation: 1 fA on about 4 pF moves a plate by 0.25 mV/s.
+
+A first balancing path put eight diode-connected 0.42/20 NMOS in series across each unit, in one shared p-well on the unit's lower plate. The body bias of the upper devices shut the string off, and in the stack bench at ff, 3.6 V and 85 C a unit started at 5.1 V fell only to 4.80 V in 200 ms. Each unit now has one off 1/0.5 NMOS across it in its own isolated p-well (cells/balance.sp). Its drain-induced barrier lowering gives about 65 pA/V of restoring slope at 220 pA, and the stack bench shows a unit started at 5.1 V back under 4.0 V in 39 ms, settling at 3.06 V. Device mismatch sets the split to within about 0.4 V (one sigma), and the worst unit of eight mismatch samples settles at 3.95 V, a stress ratio of 0.79.
+
 ## Budgets not met by the first cut
 
-The level shifter draws 81 nA from vdd at typical with 50 fF on each output, against 50 nA in its budget. The loads alone take 66 nA at 200 kHz, and the cell itself about 17 nA. nocdrv draws about 160 nA at typical in its block run against 150 nA. Both are blocks inside the 1.5 uA row, which the whole circuit meets with 0.41 uA at typical.
+The level shifter draws 81 nA from vdd at typical in its block bench, with 50 fF on each output, against 50 nA in its budget. The loads alone take 66 nA at 200 kHz, and the cell itself about 17 nA. nocdrv draws 163 nA at typical in its block bench against 150 nA. Both are blocks inside the 1.5 uA row, which the whole circuit meets with 0.46 uA at typical. Both stay on the pending list.
