@@ -18,7 +18,7 @@ The hold run (len = 0) is the first run of the pump bench, before any run has se
 
 With the feedback inverters of nocdrv drawn with an 8 um pull-down, the output of each NOR gate coupled its 3.3 V swing into the weakly held feedback node through the gate capacitance of the NOR's input devices. fb1 fell to -0.69 V at every clock edge, and with the counter's XSPICE elements in the deck ngspice stopped with a timestep too small at the NOR output a2.
 
-The feedback gate now sits at the rail end of each NOR's PMOS stack, and the feedback inverters use 0.42/1 devices. In the nocdrv block bench (`signoff sim signoff/robustbiaspump.toml nocdrv`, ideal loads of 1.1 pF and 2.1 pF) the undershoot is now 9 to 26 mV, and the dead time is 36 to 40 ns at tt, ss and ff, 32 ns at ss with 3.6 V and 46 ns at ff with 3.0 V.
+The feedback gate now sits at the rail end of each NOR's PMOS stack, and the feedback inverters use 0.42/1 devices. In the nocdrv block bench (`signoff sim signoff/robustbiaspump.toml nocdrv`, ideal loads of 1.1 pF and 2.1 pF) the undershoot is now 9 to 26 mV, and the dead time, in both orders, is 35 to 40 ns at tt, ss and ff, 31 to 32 ns at ss with 3.6 V, and 42 to 46 ns at ff with 3.0 V.
 
 ## Timestep too small at the slow corner
 
