@@ -6,13 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model.run_model import PERIOD, ModelError, build, run
+from model.run_model import PERIOD, ModelError, build, read_csv, run, settle_periods
 
 ROOT = Path(__file__).resolve().parent.parent
 
 LOAD_CAP = 10e-12
 LOAD_CURRENT = 10e-9
 BOOST_PERIODS = 500
+CLOCK_START = 1e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
@@ -182,7 +183,7 @@ def transfer_deck(header, diodes, vdd):
 
 def boost_deck(header, netlist, vdd):
     """pump_core from zero into the sensor load, hold low"""
-    end = 1e-6 + BOOST_PERIODS * PERIOD
+    end = CLOCK_START + BOOST_PERIODS * PERIOD
     return "\n".join([
         "* pump_core boost run from zero",
         f".include {header}",
@@ -190,7 +191,7 @@ def boost_deck(header, netlist, vdd):
         f".include {ROOT}/cells/dnw_junctions.sp",
         "",
         f"Vvdd vdd 0 {vdd}",
-        f"Vclock ck 0 PULSE(0 {vdd} 1u 3n 3n {PERIOD / 2 - 3e-9} {PERIOD})",
+        f"Vclock ck 0 PULSE(0 {vdd} {CLOCK_START} 3n 3n {PERIOD / 2 - 3e-9} {PERIOD})",
         "Vhold hold 0 0",
         "XDUT ck hold out n1 n2 n3 n4 c3mid c4low c4high vdd 0 pump_core",
         "xjunctions n1 n2 n3 n4 c3mid c4low c4high 0 dnw_junctions",
@@ -198,7 +199,16 @@ def boost_deck(header, netlist, vdd):
         f"ILOAD out 0 {LOAD_CURRENT}",
         "",
         f".tran 10n {end} 0 {PERIOD / 50} uic",
-        f".meas tran boost_mean avg v(out) from={end - 10 * PERIOD} to={end}",
+        "",
+        "* boost level, and the settling to 90 % of it from the first rising edge of ck",
+        ".control",
+        "run",
+        f"meas tran boost_mean avg v(out) from={end - 10 * PERIOD} to={end}",
+        "let level_90 = 0.9*boost_mean",
+        "meas tran settle_time when v(out)=$&level_90 rise=1",
+        f"let transistor_settle = (settle_time - {CLOCK_START})/{PERIOD}",
+        "print transistor_settle",
+        ".endc",
         ".end",
         "",
     ])
@@ -246,14 +256,19 @@ def main():
     # transistor boost run
     deck = folder / "boost.sp"
     deck.write_text(boost_deck(header, netlist, vdd))
-    transistor_boost = parse_measures(run_ngspice(deck, folder), ["boost_mean"])["boost_mean"]
+    values = parse_measures(run_ngspice(deck, folder), ["boost_mean", "transistor_settle"])
+    transistor_boost = values["boost_mean"]
+    transistor_settle = values["transistor_settle"]
 
     # model with the block figures
     params = {"a1": ratios["n1"], "a2": ratios["n2"], "a3": ratios["n3"], "a4": ratios["n4"],
               "c": capacitance, "vd0": first_drop, "vd": drop, "vp": sum(swings) / len(swings),
               "cl": LOAD_CAP, "io": LOAD_CURRENT}
+    # The model's clock rises first half a period into its run.
+    csv = folder / "model_boost.csv"
     try:
-        model_boost = run(build(folder / "model"), params, periods=BOOST_PERIODS)["boost_v"]
+        model_boost = run(build(folder / "model"), params, periods=BOOST_PERIODS, csv=csv)["boost_v"]
+        model_settle = settle_periods(*read_csv(csv), model_boost, PERIOD / 2)
     except ModelError as error:
         raise BenchError(f"model run failed: {error}") from None
 
@@ -263,7 +278,8 @@ def main():
                "cl_pf": LOAD_CAP * 1e12, "io_na": LOAD_CURRENT * 1e9,
                "transistor_boost_v": transistor_boost, "model_boost_v": model_boost,
                "boost_difference_v": model_boost - transistor_boost,
-               "boost_error_v": abs(model_boost - transistor_boost)}
+               "boost_error_v": abs(model_boost - transistor_boost),
+               "transistor_settle_periods": transistor_settle, "model_settle_periods": model_settle}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -28,7 +28,7 @@ module pump #(
 );
 
     localparam real TOLERANCE = 1e-9;
-    localparam int  MAX_SWEEPS = 1000;
+    localparam int  MAX_SWEEPS = 100000;
 
     // Working copies of the parameters. A testbench can overwrite them at
     // time 0, so that one build runs every case.
@@ -57,6 +57,16 @@ module pump #(
         return node == 0 || (node == 1 && hold);
     endfunction
 
+    // The balance elements across C3's two and C4's three units are the same device as the
+    // transfer diodes. While a stack's clock is high and its node is still low, they conduct in
+    // a string from the clock into the node, so node 3 stays within two drops of Vp and node 4
+    // within three. This matters during start-up only.
+    function automatic real string_floor(int node);
+        bit clock_high = (node % 2 == 1) == clk;
+        if (!clock_high || node < 3) return -1.0e30;
+        return vp - (node - 1) * vd;
+    endfunction
+
     // Diode k from node k to node k+1 conducts until it is back at its drop,
     // with the charge on its two capacitances kept.
     task automatic conduct(int diode);
@@ -71,10 +81,16 @@ module pump #(
             v[cathode] = (charge - capacitance(anode) * drop(diode))
                          / (capacitance(anode) + capacitance(cathode));
             v[anode] = v[cathode] + drop(diode);
+
+            // an anode on its balance string is held there by the clock
+            if (v[anode] < string_floor(anode)) begin
+                v[anode] = string_floor(anode);
+                v[cathode] = v[anode] - drop(diode);
+            end
         end
     endtask
 
-    // Share charge until no diode is forward-biased beyond its drop
+    // Share charge until no diode or balance string is forward-biased beyond its drops
     task automatic settle;
         bit moved;
         int sweeps = 0;
@@ -84,6 +100,11 @@ module pump #(
             for (int diode = 0; diode <= 4; diode++)
                 if (v[diode] - v[diode + 1] > drop(diode) + TOLERANCE) begin
                     conduct(diode);
+                    moved = 1;
+                end
+            for (int node = 3; node <= 4; node++)
+                if (v[node] < string_floor(node) - TOLERANCE) begin
+                    v[node] = string_floor(node);
                     moved = 1;
                 end
             sweeps++;

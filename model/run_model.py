@@ -123,6 +123,26 @@ def read_csv(path):
     return data[:, 0], data[:, 1]
 
 
+def settle_periods(time, vout, final, start, fraction=0.9):
+    """Return the periods from start until vout first reaches fraction of final.
+
+    The model's samples lie a quarter period after the edge that set them, so the
+    crossing is placed on that edge.
+    """
+    import numpy as np
+
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if time.size == 0 or time.size != vout.size:
+        raise ModelError("no vout samples to take the settling from")
+    if not final > 0:
+        raise ModelError(f"settling needs a positive final level, not {final}")
+    reached = np.flatnonzero((time > start) & (vout >= fraction * final))
+    if not reached.size:
+        raise ModelError(f"vout never reaches {fraction:.0%} of {final:.4f} V")
+    return float(time[reached[0]] - PERIOD / 4 - start) / PERIOD
+
+
 def boost_formula(a, vp, c, io, vd0, vd, frequency=1 / PERIOD):
     """Dickson's boost level, four stages, with a separate first drop."""
     return sum(a) * vp - sum(io / (frequency * c / ratio) for ratio in a) - vd0 - 4 * vd

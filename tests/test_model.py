@@ -1,9 +1,10 @@
 # Pump model tests against Dickson's formulas
 
+import numpy as np
 import pytest
 
 from model.params import ParamsError, find_run_log, read_params
-from model.run_model import ModelError, boost_formula, build, hold_formula, parse, run
+from model.run_model import PERIOD, ModelError, boost_formula, build, hold_formula, parse, run, settle_periods
 
 PERIODS = 3000
 TOLERANCE = 5e-3
@@ -64,6 +65,22 @@ def test_separate_ratios_and_first_drop(program):
     boost, hold = expected(parameters)
     assert run(program, parameters, PERIODS)["boost_v"] == pytest.approx(boost, abs=TOLERANCE)
     assert run(program, parameters, PERIODS, length=0)["end_v"] == pytest.approx(hold, abs=TOLERANCE)
+
+
+def test_balance_string_lifts_the_output_in_the_first_period(program, tmp_path):
+    # While phi1 is high in the first period, node 3 rests on Vp - 2 VD through C3's string,
+    # and D3 and D4 carry out to Vp - 4 VD. Without the strings vout would still be 0 V.
+    parameters = ideal(1.0, io=0.0)
+    path = tmp_path / "vout.csv"
+    run(program, parameters, 1, csv=path)
+    vout = [float(line.split(",")[1]) for line in path.read_text().splitlines()[1:]]
+    assert vout == pytest.approx([0.0, parameters["vp"] - 4 * parameters["vd"]], abs=1e-6)
+
+
+def test_balance_string_leaves_the_steady_level(program):
+    # In steady boost node 3 and node 4 lie far above the strings' floors.
+    parameters = ideal(0.9, vd=0.6)
+    assert run(program, parameters, PERIODS)["boost_v"] == pytest.approx(expected(parameters)[0], abs=TOLERANCE)
 
 
 def test_csv(program, tmp_path):
@@ -161,3 +178,37 @@ def test_run_log_lookup(cases, tmp_path):
     second.write_text("")
     with pytest.raises(ParamsError, match="expected one command.log"):
         find_run_log(tmp_path, "tt_27C_3v3")
+
+
+# Settling
+
+def exponential(tau_periods, final=10.0, periods=400):
+    # one sample a quarter period after each edge, as the testbench writes them
+    edges = np.arange(1, 2 * periods) * PERIOD / 2
+    vout = final * (1 - np.exp(-(edges - PERIOD / 2) / (tau_periods * PERIOD)))
+    return edges + PERIOD / 4, vout
+
+
+def test_settle_known_answer():
+    # 90 % of an exponential is reached after tau ln 10
+    time, vout = exponential(40.0)
+    assert settle_periods(time, vout, 10.0, PERIOD / 2) == pytest.approx(40.0 * np.log(10), abs=0.5)
+    time, vout = exponential(20.0)
+    assert settle_periods(time, vout, 10.0, PERIOD / 2) == pytest.approx(20.0 * np.log(10), abs=0.5)
+
+
+def test_settle_counts_from_the_start():
+    time, vout = exponential(40.0)
+    early = settle_periods(time, vout, 10.0, PERIOD / 2)
+    late = settle_periods(time, vout, 10.0, PERIOD / 2 + 10 * PERIOD)
+    assert early - late == pytest.approx(10.0)
+
+
+def test_settle_fails_when_never_reached_or_empty():
+    time, vout = exponential(40.0, periods=50)
+    with pytest.raises(ModelError, match="never reaches"):
+        settle_periods(time, vout, 10.0, PERIOD / 2)
+    with pytest.raises(ModelError, match="no vout samples"):
+        settle_periods([], [], 10.0, 0.0)
+    with pytest.raises(ModelError, match="positive final"):
+        settle_periods(time, vout, float("nan"), 0.0)
