@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.values import read_values
 from model.run_model import PERIOD, ModelError, build, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,6 @@ LOAD_CURRENT = 10e-9
 BOOST_PERIODS = 500
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 DEVICE_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__nfet_g5v0d10v5)\s+(.*)$")
 
 
@@ -27,18 +27,17 @@ class BenchError(Exception):
 
 def parse_measures(text, names):
     """Values of the named .meas results in ngspice's output; every name must be there and numeric"""
-    found = {}
-    for line in text.splitlines():
-        match = MEASURE_LINE.match(line)
-        if match and match.group(1).lower() in names:
-            value = match.group(2)
-            if not re.fullmatch(NUMBER, value):
-                raise BenchError(f"measure {match.group(1)} is not a number: {line.strip()}")
-            found[match.group(1).lower()] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"measures missing from the ngspice output: {', '.join(missing)}")
-    return found
+    def number(value):
+        # ngspice can follow the value with its window, as in `from= 2e-07 to= 8e-07`
+        first = value.split()[0]
+        if not re.fullmatch(NUMBER, first):
+            raise ValueError(first)
+        return float(first)
+
+    wording = {"number": "measure {name} is not a number: {line}",
+               "missing": "measures missing from the ngspice output: {names}"}
+    return read_values(text, names, convert=number, repeats="last", fold_case=True, source="the ngspice output",
+                       wording=wording, error=BenchError)
 
 
 def run_ngspice(deck, folder):

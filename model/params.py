@@ -1,7 +1,8 @@
 # Model parameters from the model bench
 
-import re
 from pathlib import Path
+
+from measure.values import read_values
 
 # bench figure, model parameter, scale to SI
 FIGURES = (
@@ -16,6 +17,12 @@ FIGURES = (
     ("cl_pf", "cl", 1e-12),
     ("io_na", "io", 1e-9),
 )
+WORDING = {
+    "repeated": "{source} gives {name} more than once: {values}",
+    "number": "{name} = {value!r} in {source} is not a number",
+    "finite": "{name} = {value} in {source} is not finite",
+    "missing": "{source} has no {name} line",
+}
 
 
 class ParamsError(Exception):
@@ -37,23 +44,9 @@ def read_params(path):
     path = Path(path)
     if not path.is_file():
         raise ParamsError(f"parameter file {path} does not exist")
-    text = path.read_text(errors="replace")
-
-    parameters = {}
-    for figure, name, scale in FIGURES:
-        values = re.findall(rf"^\s*{figure}\s*=\s*(.*?)\s*$", text, flags=re.MULTILINE)
-        if not values:
-            raise ParamsError(f"{path} has no {figure} line")
-        if len(set(values)) > 1:
-            raise ParamsError(f"{path} gives {figure} more than once: {', '.join(values)}")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise ParamsError(f"{figure} = {values[0]!r} in {path} is not a number") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise ParamsError(f"{figure} = {values[0]} in {path} is not finite")
-        parameters[name] = value * scale
-    return parameters
+    figures = read_values(path.read_text(errors="replace"), [figure for figure, _, _ in FIGURES], repeats="same",
+                          source=str(path), wording=WORDING, error=ParamsError)
+    return {name: figures[figure] * scale for figure, name, scale in FIGURES}
 
 
 def load(corner, params=None, bench_folder=None):

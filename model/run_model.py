@@ -1,10 +1,11 @@
 # Build and run the pump model
 
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from measure.values import read_values
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "pump.sv"
@@ -12,7 +13,14 @@ TESTBENCH = ROOT / "model" / "pump_tb.sv"
 PARAMETERS = ("a1", "a2", "a3", "a4", "c", "vd0", "vd", "vp", "cl", "io")
 SETTINGS = ("periods", "len")
 PERIOD = 5e-6
-LINE = re.compile(r"^(\w+) = (\S+)$")
+WORDING = {
+    "unparsed": "unparsed line from the model: {line!r}",
+    "unknown": "unexpected figure from the model: {line!r}",
+    "repeated": "{name} printed twice by the model",
+    "number": "{name} is not a number in {line!r}",
+    "finite": "{name} is not finite in {line!r}",
+    "missing": "the model printed no {names}",
+}
 
 
 class ModelError(Exception):
@@ -46,29 +54,7 @@ def plusarg(name, value):
 
 def parse(text, expected):
     """Return the figures of `name = number` lines, raising on any other line or a missing name."""
-    figures = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = LINE.match(line.strip())
-        if not match:
-            raise ModelError(f"unparsed line from the model: {line!r}")
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise ModelError(f"{name} is not a number in {line!r}") from None
-        if not math.isfinite(number):
-            raise ModelError(f"{name} is not finite in {line!r}")
-        if name not in expected:
-            raise ModelError(f"unexpected figure from the model: {line!r}")
-        if name in figures:
-            raise ModelError(f"{name} printed twice by the model")
-        figures[name] = number
-    missing = [name for name in expected if name not in figures]
-    if missing:
-        raise ModelError(f"the model printed no {', '.join(missing)}")
-    return figures
+    return read_values(text, expected, strict=True, wording=WORDING, error=ModelError)
 
 
 def run(program, parameters, periods, length=-1, csv=None):

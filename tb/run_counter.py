@@ -10,6 +10,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SECONDS = 600
+WORDING = {
+    "unparsed": "garbled figure line: {line!r}",
+    "number": "garbled figure line: {line!r}",
+    "repeated": "the bench printed more than one {name} line",
+    "missing": "the bench printed no {name} line",
+}
+
+# Signoff runs this file as a script, so the project root is put on the path to reach measure.
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from measure.values import read_values  # noqa: E402
 
 
 class BenchError(Exception):
@@ -34,17 +45,16 @@ def is_figure_line(line, name):
     return re.match(rf"\s*{re.escape(name)}\b", line) is not None
 
 
+def count(text):
+    if not re.fullmatch(r"\d+", text):
+        raise ValueError(f"{text!r} is not a count")
+    return int(text)
+
+
 def read_figure(text, name, marker=None):
     """Return the count printed as "name = N", which must appear exactly once."""
-    lines = [line.strip() for line in text.splitlines() if is_figure_line(line, name)]
-    if not lines:
-        raise BenchError(f"the bench printed no {name} line")
-    if len(lines) > 1:
-        raise BenchError(f"the bench printed {len(lines)} {name} lines")
-    match = re.fullmatch(rf"{re.escape(name)} = (\d+)", lines[0])
-    if not match:
-        raise BenchError(f"garbled figure line: {lines[0]!r}")
-    value = int(match.group(1))
+    lines = "\n".join(line for line in text.splitlines() if is_figure_line(line, name))
+    value = read_values(lines, [name], convert=count, strict=True, wording=WORDING, error=BenchError)[name]
 
     # Reject a count that disagrees with the reported lines
     if marker is not None:
