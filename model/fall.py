@@ -1,7 +1,6 @@
 # Fall from boost to hold in the pump model
 # Generates build/model/fall_CORNER.csv and fall_CORNER.png.
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,10 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model.params import ParamsError, load
+from model.params import ParamsError, command_line
 from model.run_model import PERIOD, ModelError, boost_formula, build, hold_formula, read_csv, run
 
-ROOT = Path(__file__).resolve().parents[1]
 BOOST_PERIODS = 500
 HOLD_PERIODS = 2000
 BAND = 0.01
@@ -57,13 +55,8 @@ def plot(path, time, vout, start, boost, final, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Fall of the pump model from boost to hold")
-    parser.add_argument("--corner", default="tt_27C_3v3")
-    parser.add_argument("--params", help="file of name = value lines in place of the bench's command.log")
-    parser.add_argument("--out", default=str(ROOT / "build" / "model"))
-    arguments = parser.parse_args()
+    arguments, parameters = command_line("Fall of the pump model from boost to hold")
     out = Path(arguments.out)
-    parameters = load(arguments.corner, arguments.params)
 
     # build and run
     program = build(out / "program")

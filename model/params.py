@@ -1,8 +1,11 @@
 # Model parameters from the model bench
 
+import argparse
 from pathlib import Path
 
 from measure.values import read_values
+
+BUILD = Path(__file__).resolve().parents[1] / "build" / "model"
 
 # bench figure, model parameter, scale to SI
 FIGURES = (
@@ -52,8 +55,18 @@ def read_params(path):
 def load(corner, params=None, bench_folder=None):
     """Return the parameters from a given file, or else from the bench's run at corner."""
     if params is None:
-        folder = Path(bench_folder) if bench_folder else Path(__file__).resolve().parents[1] / "build" / "model" / corner
+        folder = Path(bench_folder) if bench_folder else BUILD / corner
         params = find_run_log(folder, corner)
     parameters = read_params(params)
     print(f"parameters from {params}: " + ", ".join(f"{name} {value:.4g}" for name, value in parameters.items()))
     return parameters
+
+
+def command_line(description, argv=None):
+    """Return the options of a model script and the parameters that they select."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default="tt_27C_3v3")
+    parser.add_argument("--params", help="file of name = value lines in place of the bench's command.log")
+    parser.add_argument("--out", default=str(BUILD))
+    arguments = parser.parse_args(argv)
+    return arguments, load(arguments.corner, arguments.params)

@@ -1,7 +1,6 @@
 # Pump model output against load current and boost length
 # Generates build/model/sweep_CORNER_load.csv, sweep_CORNER_len.csv and sweep_CORNER.png.
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,10 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model.params import ParamsError, load
+from model.params import ParamsError, command_line
 from model.run_model import ModelError, build, run
 
-ROOT = Path(__file__).resolve().parents[1]
 BOOST_PERIODS = 500
 LOAD_POINTS = 11
 LOAD_SPAN = 10
@@ -46,13 +44,8 @@ def plot(path, loads, load_vout, lengths, length_vout, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Pump model output against load current and len")
-    parser.add_argument("--corner", default="tt_27C_3v3")
-    parser.add_argument("--params", help="file of name = value lines in place of the bench's command.log")
-    parser.add_argument("--out", default=str(ROOT / "build" / "model"))
-    arguments = parser.parse_args()
+    arguments, parameters = command_line("Pump model output against load current and len")
     out = Path(arguments.out)
-    parameters = load(arguments.corner, arguments.params)
     program = build(out / "program")
     stem = f"sweep_{arguments.corner}"
 

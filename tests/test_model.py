@@ -2,7 +2,7 @@
 
 import pytest
 
-from model.params import ParamsError, find_run_log, read_params
+from model.params import ParamsError, command_line, find_run_log, read_params
 from model.run_model import ModelError, boost_formula, build, hold_formula, parse, run
 
 PERIODS = 3000
@@ -161,3 +161,20 @@ def test_run_log_lookup(cases, tmp_path):
     second.write_text("")
     with pytest.raises(ParamsError, match="expected one command.log"):
         find_run_log(tmp_path, "tt_27C_3v3")
+
+
+# Model scripts' command line
+
+def test_command_line_reads_the_parameters(cases, tmp_path):
+    print("parsing --params and --out as fall and sweep do")
+    arguments, parameters = command_line("test", ["--params", str(cases / "model_params.log"), "--out", str(tmp_path)])
+    assert arguments.corner == "tt_27C_3v3"
+    assert arguments.out == str(tmp_path)
+    assert parameters["a2"] == 0.951
+    assert parameters["io"] == pytest.approx(10e-9)
+
+
+def test_command_line_without_a_file_fails(tmp_path):
+    print("parsing --params with a file that does not exist")
+    with pytest.raises(ParamsError, match="does not exist"):
+        command_line("test", ["--params", str(tmp_path / "run.log")])
