@@ -32,16 +32,6 @@ XHOLDLOAD phi1 hold node1 phi1s switch_gate vload 0 bypass
 Rnode1 node1 0 100k
 Cphi1s phi1s 0 1.1p
 
-* flip-point copies of XMN1 and XMP1
-* These run from their own sources to keep their current out of the shifters' figures.
-Vflip_vdd flip_vdd 0 {vdd}
-Vflip_gate flip_gate 0 {vlogic}
-Vflip_mid flip_mid 0 {vdd/2}
-Vsense_pulldown flip_mid pulldown_drain 0
-XMN_FLIP pulldown_drain flip_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vsense_pullup pullup_drain flip_mid 0
-XMP_FLIP pullup_drain 0 flip_vdd flip_vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * four periods
 * Cap the step at 0.2 ns, because coarser steps miss part of the switching
 * charge in the current averages (6 % low at 2 ns).
@@ -69,10 +59,5 @@ XMP_FLIP pullup_drain 0 flip_vdd flip_vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=
 .meas tran iclock_na param='-(clock_vdd+clock_vlogic)*1e9'
 .meas tran ihold_na param='-(hold_vdd+hold_vlogic)*1e9'
 .meas tran icell_na param='max(iclock_na, ihold_na)'
-
-* pull-down to pull-up ratio at the flip point
-.meas tran pulldown_current avg i(Vsense_pulldown) from=10u to=20u
-.meas tran pullup_current avg i(Vsense_pullup) from=10u to=20u
-.meas tran ratio param='pulldown_current/pullup_current'
 
 .end

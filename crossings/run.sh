@@ -1,11 +1,11 @@
 #!/bin/sh
 # Run the block benches and the pump bench at the crossings
-# Usage: crossings/run.sh [BENCH ...]   (default: ls_up nocdrv stack pump)
+# Usage: crossings/run.sh [BENCH ...]   (default: ls_up ls_up_flip nocdrv stack pump)
 set -e
 cd "$(dirname "$0")/.."
 out=build/crossings
 mkdir -p "$out"
-benches=${*:-ls_up nocdrv stack pump}
+benches=${*:-ls_up ls_up_flip nocdrv stack pump}
 
 # start one bench at one crossing in the background
 # The supply is always given, because a row's own 'at' would otherwise replace the corner's.
