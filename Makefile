@@ -39,9 +39,10 @@ $(GDS): $(LAYOUT_SRC)
 $(LS_UP_GDS): layout/ls_up.py layout/common.py
 	$(LAYOUT_PYTHON) layout/ls_up.py $@
 
-# picture of the drawn core for the docs
-layout-png: $(GDS)
-	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/pump_core_layout.png
+# pictures of the drawn core and level shifter for the docs
+layout-png: $(GDS) $(LS_UP_GDS)
+	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/pump_core_layout.png 1200 520
+	$(LAYOUT_PYTHON) layout/plot_core.py $(LS_UP_GDS) doc/ls_up_layout.png 600 400
 
 # block benches and the pump bench at the crossings, outside CI
 crossings: cosim gds

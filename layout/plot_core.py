@@ -1,6 +1,7 @@
-"""Layout picture of pump_core"""
+"""Layout pictures for the docs"""
 
-# Generates doc/pump_core_layout.png from build/gds/pump_core.gds (make layout-png).
+# Generates doc/pump_core_layout.png and doc/ls_up_layout.png from build/gds (make layout-png).
+# Usage: plot_core.py GDS PNG [WIDTH HEIGHT], size in pixels.
 
 import os
 import sys
@@ -9,6 +10,8 @@ import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pump_core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/pump_core_layout.png"
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+height = int(sys.argv[4]) if len(sys.argv) > 4 else 520
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 # load the layout with the kit's layer colours
@@ -27,5 +30,5 @@ for node in view.each_layer():
     if any(tag in source for tag in ("/5@", "235/4", "81/", "122/16")):
         node.visible = False
 
-view.save_image(png, 1200, 520)
-print(f"wrote {png}")
+view.save_image(png, width, height)
+print(f"wrote {png} ({width} x {height})")
