@@ -39,7 +39,8 @@ NWELL_TOP = round(Y_VDD + TAP_HEIGHT / 2 + NWELL_ENCLOSURE, 3)
 HEIGHT = round(NWELL_TOP + MARGIN, 3)
 
 # track of each channel net, lowest first
-TRACKS = {"in": 0, "inb": 1, "qb": 2, "q": 3}
+# q and qb swing apart, so they take the outer tracks, each beside a net that moves its way.
+TRACKS = {"qb": 0, "inb": 1, "in": 2, "q": 3}
 
 PORTS = "in out outb vlogic vdd vss"
 
@@ -233,7 +234,7 @@ def draw_ls_up(layout):
     channel.connect(cell, "inb", drain_n[0])
 
     # pull-down gates: XMN1 on in, XMN2 on inb
-    channel.connect(cell, "in", pulldown["pads"][0][0])
+    channel.connect(cell, "in", *pulldown["pads"][0])
     channel.connect(cell, "inb", *pulldown["pads"][1])
 
     # latch drains: qb on the left, q on the right
