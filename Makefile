@@ -25,19 +25,24 @@ $(COSIM_LIB): $(COSIM_SRC)
 		$(COSIM_TOP).v $(abspath rtl/counter.sv)
 	test -f $@
 
-# pump_core layout from its klayout.db script
+# pump_core and ls_up layouts from their klayout.db scripts
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/pump_core.gds
-LAYOUT_SRC := $(wildcard layout/*.py)
+LS_UP_GDS := build/gds/ls_up.gds
+LAYOUT_SRC := $(filter-out layout/ls_up.py,$(wildcard layout/*.py))
 
-gds: $(GDS)
+gds: $(GDS) $(LS_UP_GDS)
 
 $(GDS): $(LAYOUT_SRC)
 	$(LAYOUT_PYTHON) layout/pump_core.py $@
 
-# picture of the drawn core for the docs
-layout-png: $(GDS)
-	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/pump_core_layout.png
+$(LS_UP_GDS): layout/ls_up.py layout/common.py
+	$(LAYOUT_PYTHON) layout/ls_up.py $@
+
+# pictures of the drawn core and level shifter for the docs
+layout-png: $(GDS) $(LS_UP_GDS)
+	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/pump_core_layout.png 1200 520
+	$(LAYOUT_PYTHON) layout/plot_core.py $(LS_UP_GDS) doc/ls_up_layout.png 600 400
 
 # block benches and the pump bench at the crossings, outside CI
 crossings: cosim gds
