@@ -170,7 +170,7 @@ make flow         # takes the counter through the stock flow to a routed block a
 | benches | the pump bench, the block benches and pump_core's dead-time bench |
 | layout | the klayout.db script of pump_core, one module a region, and the picture script |
 | crossings | the configuration and script of the crossing runs |
-| measure | Python measurements that .meas cannot make (voltage stress, phi1s pulse widths) |
+| measure | Python measurements that .meas cannot make (voltage stress, phi1s pulse widths, bypass latch periods) |
 | flow | the counter's flow configuration and SDC, the flow script, its per-corner timing script and report reader |
 | signoff | the sign-off configurations (the circuit, and pump_core as drawn), the locked limits and the pending list |
 | tests | measurement tests, their inputs (tests/cases) and the planted faults (tests/faults) |
