@@ -96,3 +96,20 @@ The make targets of the model first looked for the bench's figures in a run.log.
 ## A circuit fault that moves a figure of the model
 
 The planted driver fault takes each clock driver's pull-down gate from the NOR output instead of the pre-driver, in the schematic and the drawn phase block alike, so LVS still matches. In the nocdrv bench at tt the settled swing falls to nothing (swing_margin_mv -3251 against a row of at least 0), and in a copy of the project under the fault the model bench stops on Vp, because the clocks hardly move across the edges.
+
+## Trapezoidal ringing at the bypass latch
+
+A block simulation of the extracted pump_core at ss, -20 C and 3.6 V, with trapezoidal integration and a 20 ns step limit, showed phi1 ringing from step to step after each rise, phi1b alternating around vss, and the bypass latch flipping in phi1's high half, so phi1s gave runts. The latch's storage node (holdb) floats only while phi1 and phi1b are apart, so a step that spans a phi1 edge, followed by ringing on phi1b, opens the clocked inverter and the keeper together in the simulation.
+
+The bypass bench (benches/bypass.sp, `signoff sim signoff/robustbiaspump.toml bypass`) runs the extracted pump_core with ck edges of 1, 5 and 20 ns. hold is low or high for three or four periods at a time and changes in the middle of phi1's high half and of its low half, each way, with 3 ns edges. The post script (measure/bypass_post.py) counts the periods in which phi1s does not follow phi1 with hold low (no pulse, two pulses, or one under half of phi1's width) or rises above a tenth of vdd with hold high. The period in which hold changes is left out. The bench uses gear with a 1 ns step limit, which keeps every step shorter than a phi1 edge.
+
+The same bench at ss, -20 C and 3.6 V without mismatch gives these figures for each integration method and step limit. Ringing is read in the first 200 ns of each phi1 high half.
+
+| Method | Step limit | Ringing | latch_errors | Shortest phi1s pulse, hold low | Highest phi1s, hold high | Run time |
+|---|---|---|---|---|---|---|
+| trapezoidal | 20 ns | phi1 alternates between 3.43 V and 3.73 V, phi1b between -0.033 V and 0.036 V | 21 of 45 | 0 | 3.64 V | 16 s |
+| trapezoidal | 1 ns | phi1b alternates by up to 0.09 V after each phi1 rise and decays within about 20 ns, phi1 does not overshoot | 0 | 0.4922 periods | 13.1 mV | 91 s |
+| gear | 20 ns | none | 0 | 0.4927 periods | 10.7 mV | 13 s |
+| gear | 1 ns | none | 0 | 0.4926 periods | 15.1 mV | 83 s |
+
+With trapezoidal integration and the 20 ns limit, one 8 ns step crossed phi1's rising edge and holdb fell from 3.6 V to 0.35 V in it. Under gear, holdb moves about 0.1 V from its rail at most while phi1 switches (3.495 V lowest with hold low, 35 mV highest with hold high) at every ck edge rate. phi1's own edges come from nocdrv's drivers and hardly change with ck's edge (1.6 to 4 ns rising, 0.8 to 1.2 ns falling, 10 % to 90 %), so the latch floats for a few nanoseconds only.
