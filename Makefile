@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/counter_cosim.so
 COSIM_TOP := counter_cosim
 COSIM_SRC := rtl/$(COSIM_TOP).sv rtl/counter.sv
 
-.PHONY: all cosim gds layout-png crossings flow sim test signoff clean python-deps model-bench model-fall model-sweep budget datasheet-plots
+.PHONY: all cosim gds layout-png crossings flow sim stopped test signoff clean python-deps model-bench model-fall model-sweep budget datasheet-plots
 
 all: cosim gds
 
@@ -53,8 +53,14 @@ flow:
 	sh flow/run_flow.sh
 
 # pump bench at one corner, without the mismatch samples
-sim: cosim
+sim: cosim gds
 	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 0
+
+# clock stopped low after a boost, at typical and at fast and hot
+stopped: cosim gds
+	for corner in tt_27C_3v3 ff_85C_3v6; do \
+		signoff sim benches/datasheet.toml stopped --corner $$corner --samples 0 --out build/datasheet/stopped_$$corner || exit 1; \
+	done
 
 # real-number model, with the parameters of the model bench at CORNER
 model-bench: gds

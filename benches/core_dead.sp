@@ -15,7 +15,8 @@ Cload out 0 10p
 Iload out 0 10n
 
 * eight periods, the last two measured
-.tran 1n 42u 0 5n uic
+.option method=gear
+.tran 1n 42u 0 1n uic
 
 * dead times in both orders
 .meas tran phi1_fall when v(xdut.phi1)={vdd/2} fall=1 td=33u

@@ -35,6 +35,7 @@ Cphi1s phi1s 0 1.1p
 * four periods
 * Cap the step at 0.2 ns, because coarser steps miss part of the switching
 * charge in the current averages (6 % low at 2 ns).
+.option method=gear
 .tran 0.1n 20u 0 0.2n uic
 
 * delays in the third period, every output edge of both shifters

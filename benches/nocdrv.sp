@@ -50,7 +50,8 @@ CP3 c3mid 0 17.7f
 CP4L c4low 0 25.1f
 CP4H c4high 0 25.1f
 
-.tran 1n 27u 0 20n uic
+.option method=gear
+.tran 1n 27u 0 1n uic
 
 * dead times around the fourth falling and fifth rising clock edges
 .meas tran phi1_fall when v(phi1)={vdd/2} fall=1 td=15u

@@ -39,8 +39,37 @@ xdut clk rst_n len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic 
 CLOAD out 0 10p
 ILOAD out 0 10n
 
+.option method=gear
+
 .control
 set filetype=binary
+
+* Save only the nets that the figures and the stress scan read: every terminal of every kit device,
+* the stimuli and the supply currents. pump_core's inner nets are listed as extracted (xbypass_held)
+* and as in the schematic (xbypass.held), since a name that a run lacks is passed over, and the
+* post script stops on any device terminal that the raw file misses. A reset drops the list, so
+* each run saves it again.
+set saved = ( clk rst_n out vdd vlogic i(vdd) )
+set saved = ( $saved xdut.ck xdut.ckb xdut.hold xdut.holdb xdut.hold_in )
+set saved = ( $saved xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.c3mid xdut.c4low xdut.c4high )
+set saved = ( $saved xdut.xshiftclock.inb xdut.xshiftclock.q xdut.xshiftclock.qb )
+set saved = ( $saved xdut.xshifthold.inb xdut.xshifthold.q xdut.xshifthold.qb )
+set saved = ( $saved xdut.xcore.phi1 xdut.xcore.phi2 xdut.xcore.phi1s xdut.xcore.switch_gate )
+set saved = ( $saved xdut.xcore.xbypass_phi1b xdut.xcore.xbypass_held xdut.xcore.xbypass_holdb )
+set saved = ( $saved xdut.xcore.xbypass_phi1sb xdut.xcore.xbypass_x5 xdut.xcore.xbypass_y1 )
+set saved = ( $saved xdut.xcore.xbypass_y2 xdut.xcore.xbypass_y3 xdut.xcore.xbypass_y4 )
+set saved = ( $saved xdut.xcore.xbypass.phi1b xdut.xcore.xbypass.held xdut.xcore.xbypass.holdb )
+set saved = ( $saved xdut.xcore.xbypass.phi1sb xdut.xcore.xbypass.x5 xdut.xcore.xbypass.y1 )
+set saved = ( $saved xdut.xcore.xbypass.y2 xdut.xcore.xbypass.y3 xdut.xcore.xbypass.y4 )
+set saved = ( $saved xdut.xcore.xclock_ckb xdut.xcore.xclock_a1 xdut.xcore.xclock_a2 )
+set saved = ( $saved xdut.xcore.xclock_b1 xdut.xcore.xclock_b2 xdut.xcore.xclock_fb1 xdut.xcore.xclock_fb2 )
+set saved = ( $saved xdut.xcore.xclock_na1 xdut.xcore.xclock_na2 xdut.xcore.xclock_p7 xdut.xcore.xclock_p9 )
+set saved = ( $saved xdut.xcore.xclock_x1 xdut.xcore.xclock_x2 )
+set saved = ( $saved xdut.xcore.xclock.ckb xdut.xcore.xclock.a1 xdut.xcore.xclock.a2 )
+set saved = ( $saved xdut.xcore.xclock.b1 xdut.xcore.xclock.b2 xdut.xcore.xclock.fb1 xdut.xcore.xclock.fb2 )
+set saved = ( $saved xdut.xcore.xclock.na1 xdut.xcore.xclock.na2 xdut.xcore.xclock.p7 xdut.xcore.xclock.p9 )
+set saved = ( $saved xdut.xcore.xclock.x1 xdut.xcore.xclock.x2 )
+set saved = ( $saved @d.xdut.xjunctions.xj1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] )
 
 * hold run first: the d_cosim shim keeps its last reported output across a reset, so a
 * len = 0 run after a run that ends in hold would never report its high level
@@ -48,6 +77,7 @@ set filetype=binary
 * hold run, len = 0 from power-up, 500 periods
 alterparam len=0
 reset
+save $saved
 tran 10n 2.51m 0 100n uic
 write hold.raw
 let logic_half = v(vlogic)[length(v(vlogic)) - 1]/2
@@ -73,7 +103,7 @@ set supply_threshold = "$&supply_half"
 * boost run, len = 500, 600 periods
 alterparam len=500
 reset
-save all @d.xdut.xjunctions.xj1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+save $saved
 tran 10n 3.01m 0 100n uic
 write boost.raw
 meas tran t_release when v(rst_n)=$logic_threshold rise=1
@@ -118,6 +148,7 @@ print switch_error_periods
 alterparam len=3
 alterparam tfall=103.75u
 reset
+save $saved
 tran 10n 150u 0 100n uic
 write reset.raw
 meas tran t_fall when v(rst_n)=$logic_threshold fall=1

@@ -35,10 +35,14 @@ ILEAK4A low4 0 5f
 ILEAK4B high4 low4 1f
 ILEAK4C top4 high4 1f
 
-* Start with the inner plates offset so that one unit of each stack holds 5.1 V.
-.ic v(mid3)=5.1 v(low4)=5.1 v(high4)={5.1 + (stack4 - 5.1)/2}
+* Start with the inner plates offset so that one unit of each stack holds 5.1 V, unless a row
+* gives its own start. The start is an operating point held at these levels, not uic, because
+* uic leaves the devices' inner body nodes at 0 V and their first step moves the plates by volts.
+.param mid3_start=5.1 low4_start=5.1 high4_start={5.1 + (stack4 - 5.1)/2}
+.ic v(mid3)={mid3_start} v(low4)={low4_start} v(high4)={high4_start}
 
-.tran 100u 300m 0 1m uic
+.option method=gear
+.tran 100u 300m 0 1m
 
 * unit voltages after 300 ms
 .meas tran unit3a find v(mid3) at=300m
@@ -47,12 +51,12 @@ ILEAK4C top4 high4 1f
 .meas tran unit4b find par('v(high4)-v(low4)') at=300m
 .meas tran unit4c find par('v(top4)-v(high4)') at=300m
 .meas tran settled_stress_ratio param='max(max(max(unit3a, unit3b), max(unit4a, unit4b)), unit4c)/5.0'
+.meas tran start_unit_v find par('max(max(v(mid3), v(top3)-v(mid3)), max(max(v(low4), v(high4)-v(low4)), v(top4)-v(high4)))') at=0
 .meas tran split_error_mv param='1e3*max(abs(unit3a - stack3/2), max(abs(unit4a - stack4/3), abs(unit4c - stack4/3)))'
 
 * time for the offset units to fall below 4.0 V, 80 % of their rating
 .meas tran recovery3 when v(mid3)=4.0 fall=1
 .meas tran recovery4 when v(low4)=4.0 fall=1
-.meas tran recovery_ms param='1e3*max(recovery3, recovery4)'
 
 * balancing current drawn from the top of each stack
 .meas tran string3_pa find par('-i(VTOP3)*1e12') at=300m

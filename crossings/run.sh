@@ -1,11 +1,11 @@
 #!/bin/sh
 # Run the block benches and the pump bench at the crossings
-# Usage: crossings/run.sh [BENCH ...]   (default: ls_up ls_up_flip nocdrv stack pump)
+# Usage: crossings/run.sh [BENCH ...]   (default: ls_up ls_up_flip nocdrv stack model pump)
 set -e
 cd "$(dirname "$0")/.."
 out=build/crossings
 mkdir -p "$out"
-benches=${*:-ls_up ls_up_flip nocdrv stack pump}
+benches=${*:-ls_up ls_up_flip nocdrv stack model pump}
 
 # start one bench at one crossing in the background
 # The supply is always given, because a row's own 'at' would otherwise replace the corner's.
@@ -25,10 +25,10 @@ report() {
 
 for bench in $benches; do
     case $bench in
-    pump)
-        # the whole circuit at the two supply crossings only
-        start pump ss_m20C_3v0 vdd=3.6 ss_cold_3v6
-        start pump ff_85C_3v6 vdd=3.0 ff_hot_3v0
+    pump | model)
+        # the whole circuit and the model at the two supply crossings only
+        start "$bench" ss_m20C_3v0 vdd=3.6 ss_cold_3v6
+        start "$bench" ff_85C_3v6 vdd=3.0 ff_hot_3v0
         wait
         report ss_cold_3v6 ff_hot_3v0
         ;;

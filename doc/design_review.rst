@@ -87,3 +87,18 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - moderate
      - VD and the first drop are measured at the end of a clocked transfer between two pump capacitors through the drawn diodes, carrying 10 nA each period. A known-answer test holds the model to the voltage budget's formula with fixed ideal drops.
      - The model bench prints vd0_v and vd_v (0.368 V and 0.418 V at tt) and boost_error_v at three corners, all within the 0.3 V row. tests/test_model.py runs the model with drops of 0.5 V and stray ratios of 1 and 0.9 and checks boost and hold against the formula within 5 mV.
+   * - R15
+     - The model bench's stray simulation at ss, -20 C with vdd at 3.6 V stopped with "the clock hardly moved". Trapezoidal integration with a 20 ns step limit rang on phi1's edge, and the ringing flipped the bypass latch in every phi1 high half. No bench set its integration method.
+     - moderate
+     - Every deck sets its method and step limit: gear everywhere, with 1 ns on nocdrv's and core_dead's edges, chosen against trapezoidal and a 0.2 ns reference at one corner (design notes). Under trapezoidal ringing the model bench's own pump_core run had read 0.07 V high at tt.
+     - The comparison of every bench in the design notes. The bypass bench (benches/bypass.sp, ck edges of 1, 5 and 20 ns, hold changing in each half of phi1) with the row bypass_latch_crossing at ss with vdd at 3.6 V under eight mismatch samples: no latch error. The model bench at both supply crossings in ``make crossings`` (doc/crossings.md): 0.040 V and 0.001 V.
+   * - R16
+     - The stack bench at -20 C started one unit at 5.1 V, a state with no cause there, and no run judged the states that can occur cold. The uic start also left the balance devices' inner body nodes at 0 V, so the plates did not start where the deck said.
+     - moderate
+     - The stack bench starts from an operating point held at the asked split. The pump bench's stress scan prints the worst unit of each stack. The split that a hot stack settles to is carried into the cold as a row's start.
+     - Rows stack3_cold_powerup and stack4_cold_powerup (pump bench at ss: 0.430 and 0.445), and stack_cold_from_hot (stack bench at ss, -20 C, 3.6 V from the worst ff mismatch split, eight samples: 0.780).
+   * - R17
+     - The model settled to 90 % about 10 % later than the transistors from the same start (99.5 against 90.5 periods at tt), because the balance elements conduct from the high phase into nodes 3 and 4 while the chain is still low, which the model left out.
+     - moderate
+     - The model holds node 3 at Vp - 2 VD or above while phi1 is high and node 4 at Vp - 3 VD or above while phi2 is high, the balance elements being the same device as the transfer diodes.
+     - The model bench prints model_settle_periods and transistor_settle_periods: 90.5 against 90.55 at tt. tests/test_model.py checks the string's known answer in the first period.

@@ -128,7 +128,8 @@ def stray_deck(header, netlist, vdd, odd):
         f".ic {initial}",
         "",
         "* three periods, then a rising and a falling edge of ck",
-        f".tran 1n 20u 0 20n uic",
+        ".option method=gear",
+        ".tran 1n 20u 0 20n uic",
     ]
     clocks = {"n1": "xdut.phi1s", "n2": "xdut.phi2", "n3": "xdut.phi1", "n4": "xdut.phi2"}
     times = {"rise_before": 15.8e-6, "rise_after": 17.0e-6, "fall_before": 18.3e-6, "fall_after": 19.5e-6}
@@ -165,6 +166,7 @@ def transfer_deck(header, diodes, vdd):
         "Vramp ramp 0 PWL(0 0 1u 1)",
         "XCM ramp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4",
         "",
+        ".option method=gear",
         ".tran 2n 301u 0 20n uic",
         "",
         "* drops at the end of the last two transfers of each diode",
@@ -197,6 +199,7 @@ def boost_deck(header, netlist, vdd):
         f"CLOAD out 0 {LOAD_CAP}",
         f"ILOAD out 0 {LOAD_CURRENT}",
         "",
+        ".option method=gear",
         f".tran 10n {end} 0 {PERIOD / 50} uic",
         "",
         "* boost level, and the settling to 90 % of it from the first rising edge of ck",

@@ -8,7 +8,7 @@ from measure import MeasureError
 from measure.netlist import kit_devices, param_value, read_netlist, read_params
 from measure.pulses import PulseError, shortest_high_pulse
 from measure.rawfile import read_raw
-from measure.stress import rating_lines, stress_in_run, worst_stresses
+from measure.stress import rating_lines, stress_in_run, worst_stresses, worst_touching
 
 CIRCUIT = "robustbiaspump"
 RUNS = ("boost", "hold", "reset")
@@ -16,6 +16,8 @@ CLOCK_NODE = "xdut.xcore.phi1s"
 CLOCK_RUNS = ("boost", "reset")
 CLOCK_PERIOD = 5e-6
 SHOWN_STRESSES = 5
+MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+STACKS = (("stack3", ("xdut.c3mid",)), ("stack4", ("xdut.c4low", "xdut.c4high")))
 
 
 def main():
@@ -67,6 +69,13 @@ def main():
           f"in the {top.run} run at {top.time * 1e3:.3f} ms")
     for line in ratings:
         print(line)
+
+    # report the worst unit of each MIM stack, found by its inner plates
+    for stack, plates in STACKS:
+        unit = worst_touching(worst, devices, plates, MIM_MODELS)
+        print(f"{stack} worst unit {unit.device}, {abs(unit.volts):.2f} V of {unit.rating} V "
+              f"in the {unit.run} run at {unit.time * 1e3:.3f} ms")
+        print(f"{stack}_unit_ratio = {unit.ratio:.4f}")
 
     # report the clock
     print(f"phi1s_min_pulse_periods = {min(widths) / CLOCK_PERIOD:.4f}")

@@ -83,3 +83,15 @@ def worst_stresses(records):
     if not worst:
         raise StressError("no device stress to judge")
     return sorted(worst.values(), key=lambda record: record.ratio, reverse=True)
+
+
+def worst_touching(records, devices, nets, model_names):
+    """Worst record among the devices of the given models that have a terminal on any of nets."""
+    chosen = {device.name for device in devices
+              if device.model in model_names and set(device.terminals.values()) & set(nets)}
+    if not chosen:
+        raise StressError(f"no {' or '.join(model_names)} device touches {', '.join(nets)}")
+    found = [record for record in records if record.device in chosen]
+    if not found:
+        raise StressError(f"no stress recorded for the devices on {', '.join(nets)}")
+    return max(found, key=lambda record: record.ratio)

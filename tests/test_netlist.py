@@ -26,6 +26,11 @@ def test_pump_devices(cases):
         "xdut.xcore.xdrv.xm1": ("sky130_fd_pr__nfet_g5v0d10v5",
                                 {"d": "xdut.xcore.phi1s", "g": "vdd", "s": "0", "b": "0"}),
         "xdut.xcore.xc1": ("sky130_fd_pr__cap_mim_m3_1", {"c0": "xdut.xcore.n1", "c1": "xdut.xcore.phi1s"}),
+        "xdut.xcore.xc3a": ("sky130_fd_pr__cap_mim_m3_1", {"c0": "xdut.c3mid", "c1": "xdut.xcore.phi1s"}),
+        "xdut.xcore.xc3b": ("sky130_fd_pr__cap_mim_m3_1", {"c0": "xdut.xcore.n1", "c1": "xdut.c3mid"}),
+        "xdut.xcore.xc4a": ("sky130_fd_pr__cap_mim_m3_1", {"c0": "xdut.c4low", "c1": "xdut.xcore.phi1s"}),
+        "xdut.xcore.xc4b": ("sky130_fd_pr__cap_mim_m3_1", {"c0": "xdut.c4high", "c1": "xdut.c4low"}),
+        "xdut.xcore.xc4c": ("sky130_fd_pr__cap_mim_m3_1", {"c0": "xdut.xcore.n1", "c1": "xdut.c4high"}),
         "xdut.xcore.xd1.xm1": ("sky130_fd_pr__nfet_g5v0d10v5",
                                {"d": "xdut.xcore.n1", "g": "xdut.xcore.n1", "s": "vout", "b": "vout"}),
         "xdut.xcore.d1": ("sky130_fd_pr__model__parasitic__diode_ps2dn", {"a": "0", "c": "xdut.xcore.n1"}),
@@ -57,14 +62,14 @@ def test_param_errors():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("xd1 n1 out xfer_diode", "xd1 n1 out xfer_diod", r"cells\.spice:11: xd1 uses xfer_diod, neither"),
+    ("xd1 n1 out xfer_diode", "xd1 n1 out xfer_diod", r"cells\.spice:16: xd1 uses xfer_diod, neither"),
     ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_high_po", "xm1 uses sky130_fd_pr__res_high_po, neither"),
     ("sky130_fd_pr__cap_mim_m3_1", "mystery_cap", "xc1 uses mystery_cap, neither a subcircuit"),
     ("XM1 out in vss vss", "XM1 out in vss", "xm1 has 3 nodes, sky130_fd_pr__nfet_01v8 has 4 terminals"),
     ("xd1 n1 out xfer_diode", "xd1 n1 xfer_diode", "xd1 has 1 nodes, xfer_diode has 2 ports"),
     ("Cwire out vss 5f", "Dwire out vss ideal", "dwire is not a kit device"),
     ("xdut vdd 0 vout en robustbiaspump", "* xdut", "no instance of robustbiaspump"),
-    (".ends\n\n.subckt xfer", "\n.subckt xfer", r"cells\.spice:17: subcircuit nocdrv has no \.ends"),
+    (".ends\n\n.subckt xfer", "\n.subckt xfer", r"cells\.spice:22: subcircuit nocdrv has no \.ends"),
     ("Xls EN", ".include extra.sp\nXls EN", "includes extra.sp, which is not among the files read"),
 ])
 def test_netlist_errors(cases, tmp_path, old, new, message):

@@ -39,7 +39,8 @@ def write_run_folder(folder, raw_writer, boost_peak=5.5, hold_peak=6.0):
         shutil.copy(ROOT / "tests" / "cases" / "pump_run" / name, folder)
     zero = np.zeros(POINTS)
     common = {"time": np.arange(POINTS) * STEP, "v(vdd)": zero + 3.6, "v(en)": zero, "v(vout)": zero,
-              "i(vdd)": zero - 1e-6}
+              "i(vdd)": zero - 1e-6, "v(xdut.c3mid)": zero + 2.0, "v(xdut.c4low)": zero + 1.0,
+              "v(xdut.c4high)": zero + 2.5}
 
     # boost: 2.3 us pulses, n1 peaks at 20 us while the clock is low
     starts = [1 + 5 * index for index in range(20)]
@@ -67,9 +68,11 @@ def run_post(folder):
                           capture_output=True, text=True, timeout=120)
 
 
+# The stacks' upper units (n1 over c3mid at 2.0 V, n1 over c4high at 2.5 V) see more than the
+# lower ones, by the peak on n1.
 @pytest.mark.parametrize("boost_peak, hold_peak, expected", [
-    (5.5, 6.0, ("1.2000", "6.00 V of 5.0 V in the hold run at 0.040 ms")),
-    (6.5, 6.0, ("1.3000", "6.50 V of 5.0 V in the boost run at 0.020 ms")),
+    (5.5, 6.0, ("1.2000", "6.00 V of 5.0 V in the hold run at 0.040 ms", "0.8000", "0.7000")),
+    (6.5, 6.0, ("1.3000", "6.50 V of 5.0 V in the boost run at 0.020 ms", "0.9000", "0.8000")),
 ])
 def test_figures(tmp_path, raw_writer, boost_peak, hold_peak, expected):
     result = run_post(write_run_folder(tmp_path, raw_writer, boost_peak, hold_peak))
@@ -79,14 +82,15 @@ def test_figures(tmp_path, raw_writer, boost_peak, hold_peak, expected):
 
     # exactly two figures, every other line free of equals signs
     figures = [line for line in lines if "=" in line]
-    assert figures == [f"stress_ratio = {expected[0]}", "phi1s_min_pulse_periods = 0.3600"]
+    assert figures == [f"stress_ratio = {expected[0]}", f"stack3_unit_ratio = {expected[2]}",
+                       f"stack4_unit_ratio = {expected[3]}", "phi1s_min_pulse_periods = 0.3600"]
 
     # the stress source and the ratings follow the stress figure
     index = lines.index(figures[0])
     assert lines[index + 1] == f"stress set by xdut.xcore.xc1 c0-c1: {expected[1]}"
     assert [line.split(":")[0] for line in lines[index + 2:index + 7]] == [f"rating {model}" for model in MODELS]
     assert "16.3 V on a-c" in lines[index + 3]
-    assert any(re.match(r"found 6 kit devices of 5 models under robustbiaspump", line) for line in lines)
+    assert any(re.match(r"found 11 kit devices of 5 models under robustbiaspump", line) for line in lines)
 
 
 def break_folder(folder, change):
@@ -125,7 +129,9 @@ def test_dead_clock(tmp_path, raw_writer):
     raw_writer(folder / "reset.raw", {"time": np.arange(POINTS) * STEP, "v(vdd)": np.full(POINTS, 3.6),
                                       "v(en)": np.zeros(POINTS), "v(vout)": np.zeros(POINTS),
                                       "v(xdut.enh)": np.zeros(POINTS), "v(xdut.xcore.n1)": np.zeros(POINTS),
-                                      "v(xdut.xcore.phi1s)": np.full(POINTS, 3.6)})
+                                      "v(xdut.xcore.phi1s)": np.full(POINTS, 3.6),
+                                      "v(xdut.c3mid)": np.zeros(POINTS), "v(xdut.c4low)": np.zeros(POINTS),
+                                      "v(xdut.c4high)": np.zeros(POINTS)})
     result = run_post(folder)
     assert result.returncode != 0
     assert "xdut.xcore.phi1s in the reset run: no complete high pulse across 1.8" in result.stderr

@@ -7,7 +7,7 @@ import pytest
 
 from measure.netlist import KitDevice, kit_terminals
 from measure.rawfile import read_raw
-from measure.stress import RATINGS, StressError, rating_lines, stress_in_run, worst_stresses
+from measure.stress import RATINGS, StressError, rating_lines, stress_in_run, worst_stresses, worst_touching
 
 HV_NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -85,3 +85,42 @@ def test_rating_lines():
     assert lines[1].startswith("rating sky130_fd_pr__nfet_g5v0d10v5: 5.5 V on g-s b-s g-b (")
     assert "10.5 V on d-s d-g d-b (" in lines[1]
     assert not any("=" in line for line in lines)
+
+
+# Worst unit of a stack
+
+STACK = [
+    KitDevice("xlow", MIM, {"c0": "mid", "c1": "bottom"}),
+    KitDevice("xhigh", MIM, {"c0": "top", "c1": "mid"}),
+    KitDevice("xother", MIM, {"c0": "top", "c1": "bottom"}),
+    KitDevice("xfet", HV_NFET, {"d": "mid", "g": "bottom", "s": "bottom", "b": "bottom"}),
+]
+
+
+def stack_file(tmp_path, raw_writer, top, mid):
+    time = np.arange(4) * 1e-4
+    columns = {"time": time, "v(top)": np.full(4, top), "v(mid)": np.full(4, mid), "v(bottom)": np.zeros(4)}
+    return read_raw(raw_writer(tmp_path / "boost.raw", columns))
+
+
+@pytest.mark.parametrize("top, mid, device, volts", [
+    (6.0, 2.5, "xhigh", 3.5),
+    (6.0, 3.5, "xlow", 3.5),
+])
+def test_worst_stack_unit(tmp_path, raw_writer, top, mid, device, volts):
+    # the unit across top and bottom sees more, but does not touch the inner plate
+    raw = stack_file(tmp_path, raw_writer, top, mid)
+    worst = worst_stresses(stress_in_run(STACK, "boost", raw))
+    unit = worst_touching(worst, STACK, ("mid",), (MIM,))
+    assert unit.device == device
+    assert unit.volts == pytest.approx(volts)
+    assert unit.ratio == pytest.approx(3.5 / 5.0)
+
+
+def test_worst_stack_unit_missing(tmp_path, raw_writer):
+    raw = stack_file(tmp_path, raw_writer, 6.0, 3.0)
+    worst = worst_stresses(stress_in_run(STACK, "boost", raw))
+    with pytest.raises(StressError, match="touches c3mid"):
+        worst_touching(worst, STACK, ("c3mid",), (MIM,))
+    with pytest.raises(StressError, match="no stress recorded"):
+        worst_touching([], STACK, ("mid",), (MIM,))

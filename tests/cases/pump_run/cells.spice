@@ -5,9 +5,14 @@ XM1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XM2 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 .ends
 
-.subckt pump_core vdd vss out
+.subckt pump_core vdd vss out c3mid c4low c4high
 xdrv phi1s vdd vss nocdrv
 XC1 n1 phi1s sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XC3A c3mid phi1s sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XC3B n1 c3mid sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XC4A c4low phi1s sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC4B c4high c4low sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC4C n1 c4high sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xd1 n1 out xfer_diode
 D1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=120
 + perim=44

@@ -9,7 +9,7 @@ robustbiaspump pump bench, reduced run folder for the measure tests
 
 * top level of the IP
 .SUBCKT RobustBiasPump VDD VSS OUT EN params: stages=4
-Xcore VDD VSS OUT pump_core
+Xcore VDD VSS OUT c3mid c4low c4high pump_core
 Xls EN enh VDD VSS ls_up
 Rleak OUT VSS 1G ; leakage estimate
 .ends robustbiaspump

@@ -113,3 +113,49 @@ The same bench at ss, -20 C and 3.6 V without mismatch gives these figures for e
 | gear | 1 ns | none | 0 | 0.4926 periods | 15.1 mV | 83 s |
 
 With trapezoidal integration and the 20 ns limit, one 8 ns step crossed phi1's rising edge and holdb fell from 3.6 V to 0.35 V in it. Under gear, holdb moves about 0.1 V from its rail at most while phi1 switches (3.495 V lowest with hold low, 35 mV highest with hold high) at every ck edge rate. phi1's own edges come from nocdrv's drivers and hardly change with ck's edge (1.6 to 4 ns rising, 0.8 to 1.2 ns falling, 10 % to 90 %), so the latch floats for a few nanoseconds only.
+
+## Integration method of every bench (R15)
+
+Every bench now sets its integration method and step limit in the deck. Each was run at one corner with trapezoidal integration and with gear, and, where the two differed, at a finer step limit with both as a reference. The chosen setting is the one whose figures match the reference and that rings nowhere. Each figure below was printed by `signoff sim` of the bench named, on the extracted pump_core.
+
+| Bench, corner | Setting before | Trapezoidal | Gear | Reference | Setting now |
+|---|---|---|---|---|---|
+| pump, tt (ls_up a schematic in these two runs) | trapezoidal, 100 ns | boost 10.349 V, hold 7.5486 V, 0.562 uA and 0.497 uA, settling 89.83 periods, stress 0.687 | boost 10.349 V, hold 7.5492 V, 0.560 uA and 0.496 uA, settling 89.81 periods, stress 0.690 | gear at 20 ns against 100 ns, both with ls_up drawn: every figure within 0.1 % | gear, 100 ns |
+| nocdrv, tt | trapezoidal, 20 ns | phi1 overshoots to 3.393 V, phi1 rise 10.1 ns, dead time 29.7 ns | phi1 3.323 V, rise 2.97 ns, dead time 33.9 ns | 0.2 ns, either method: phi1 3.30 to 3.32 V, rise 1.05 ns, dead time 34.8 ns | gear, 1 ns (3.305 V, 1.11 ns, 34.8 ns) |
+| core_dead (pump_core alone), tt | trapezoidal, 5 ns | 46.1 ns and 44.2 ns | 44.5 ns and 40.9 ns | 0.2 ns, either method: 45.6 ns and 43.5 ns | gear, 1 ns (45.4 ns and 43.3 ns) |
+| ls_up, tt | trapezoidal, 0.2 ns | delay 3.075 ns, 31.26 nA | delay 3.056 ns, 31.32 nA | | gear, 0.2 ns |
+| ls_up_flip, ss at 3.6 V | | ratio 5.427 | ratio 5.463 | | gear, 0.5 ns |
+| stack, ff | trapezoidal, 1 ms | worst unit 0.6706, recovery 33.5 ms | worst unit 0.6706, recovery 33.5 ms | | gear, 1 ms |
+| model, tt | trapezoidal, 20 ns and 100 ns | transistor boost 10.421 V, Vp 3.3013 V, error 0.078 V | transistor boost 10.350 V, Vp 3.3000 V, error 0.011 V | the pump bench's own 10.349 V | gear, same limits |
+| model, ss at 3.6 V | trapezoidal | stopped with "the clock hardly moved" in the review's run, not rerun here | error 0.040 V | | gear |
+| bypass, ss at 3.6 V | | 21 latch errors at 20 ns, none at 1 ns | none | | gear, 1 ns |
+
+Trapezoidal integration with a step limit of a few ns or more rings on the fast clock edges into the extracted core. In the nocdrv bench the ringing read as a 10 ns rise and a 0.07 V overshoot. In the model bench's pump_core boost run it pumped an extra 0.07 V into the output, so the model's agreement row read 0.078 V where the run without ringing gives 0.011 V. The pump bench is hardly touched, because its figures are averages over many periods and its latch held under both methods.
+
+## Stack bench started with uic
+
+The stack bench started its offset split with `.ic` and uic. uic starts every node without an initial condition at 0 V, among them the inner body nodes of the balance devices, whose p-wells sit on the inner plates, and the first steps moved the plates by volts. A start written as 2.258 V, 2.329 V and 6.263 V began at 5.29 V, 4.20 V and 10.04 V. The cold crossings of the stack bench (1.014, 1.116 and 0.976 of the rating) came from such a start, not from the 5.1 V that they were meant to test.
+
+The bench now holds its start in an operating point through `.ic` without uic and prints the worst unit at the start (start_unit_v), which reads back the value asked for. At ff the settled split hardly moved (0.6708 against 0.6706), and the recovery below 4.0 V now takes 17 ms and 23 ms (25 ms and 34 ms before). At ss, -20 C and 3.6 V, the unit started at 5.1 V stands at 0.909 of its rating after 300 ms.
+
+## The cold stacks (R16)
+
+At -20 C the balance devices leak 5 to 10 pA, so a stack keeps the split that it had when it got cold. Two splits can occur there. Power-up gives the first, and the pump bench's stress scan at ss, -20 C prints the worst unit of each stack: 0.430 of the rating on C3 and 0.445 on C4 (`signoff sim signoff/robustbiaspump.toml pump --corner ss_m20C_3v0 --samples 0`). A hot, settled stack carried into the cold gives the second. The stack bench at ff, 3.6 V and 85 C settles under mismatch to at most 3.86 V on a unit of C3 (sample 5) and 3.93 V on a unit of C4 (sample 2). Started from those splits at ss, -20 C with vdd at 3.6 V, the worst unit stands at 0.780 of its rating after 300 ms in every one of eight samples. Both cases are now rows of the project's own configuration (stack3_cold_powerup, stack4_cold_powerup and stack_cold_from_hot).
+
+## Settling of the model against the transistors (R17)
+
+The model bench ran the model and pump_core alone from zero for 500 periods and printed 99.5 periods to 90 % of the boost level for the model and 90.5 for the transistors, both counted from the first rising edge of ck, a 10 % difference. The transistor run's output was already at 1.35 V after the first period, where the model's was at 0.24 V. With the clock resting high, the phase forward-biases the balance elements of its stack, each one's p-well being on its lower plate, so phi1 feeds node 3 through two junctions and phi2 feeds node 4 through three, and D3 and D4 carry that on to the output while the nodes are still low. Started from the transistors' levels at the first edge, the model still took 95.5 periods, because the strings keep feeding the chain through the first few tens of periods.
+
+The balance elements are the same device as the transfer diodes, so the model now holds node 3 at Vp - 2 VD or above while phi1 is high, and node 4 at Vp - 3 VD or above while phi2 is high, with no new parameter. In steady state both nodes lie far above those floors, so the boost and hold levels and their known-answer tests are unchanged. The model bench now prints model_settle_periods 90.5 against transistor_settle_periods 90.55 at tt, and 82.5 against 83.5 at ss with vdd at 3.6 V.
+
+## Raw files of the pump bench
+
+The pump bench wrote every vector of its three runs, about 1.0 GB a run under gear, 76 % of it the inner body nodes of the kit's transistor models. It now saves the terminals of every kit device, the stimuli and the supply currents, 52 vectors instead of 322, and writes 162 MB a run at tt (770 MB under trapezoidal integration before). That is a sixth of the size, short of the tenth aimed at, because every device terminal must be kept at every time step for the stress scan. The first attempt saved the list once at the top of the control block, and a `reset` dropped it, so the hold run saved everything and the boost run lost the junction current. The list is now saved again after each reset.
+
+Every figure of the pump bench at tt, with both level shifters drawn, is the same to its printed digits with the list as with every vector saved (`signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0` against the same deck saving everything): boost 10.349 V, hold 7.5492 V, hold ratio 0.72943, settling 89.805 periods, ripple 2.9073 mV, 0.5683 uA in boost, 0.50416 uA in hold, drift 0.69 mV, node 1 at -0.39446 V and 10.661 mV in hold, switch error -0.2489 periods, stress 0.6742, shortest phi1s pulse 0.4916 periods.
+
+## Drawing the level shifter
+
+layout/ls_up.py draws ls_up in 11.64 um by 7.405 um (86.2 um2). The vlogic n-well of the input inverter's PMOS stands 2.0 um from the vdd n-well of the pull-ups (nwell.8). The pull-downs share one diffusion as mirror images, and so do the pull-ups. Each pull-up's gate contact sits 0.515 um off the gate centre towards its own drain, because at the centre the gate stubs would have met the pull-down drain stubs whatever the track order. DRC and LVS were clean on the first drawing.
+
+On the extraction each shifter draws 31.3 nA at tt, against 22.6 nA on the schematic with the drawn junction areas. The wiring on q and qb slows the flip, so the pull-up and pull-down fight for longer. The first track order put q beside qb (1.0 fF between them) and gave 32.6 nA; q and qb now run on the outer tracks (0.59 fF). The pull-down to pull-up ratio is now measured on the drawn latch itself (benches/ls_up_flip.sp, q forced to 0 V and qb to vdd/2 through the extraction's own nets) and equals the figure that separate copies of the two devices gave (5.46 at ss, -20 C, 3.6 V).
