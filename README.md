@@ -2,7 +2,7 @@
 
 robustbiaspump is a microwatt Dickson charge pump on SKY130 that biases a capacitive MEMS sensor. It pumps the 3.3 V rail to a boost level of at least 6.8 V for a programmable number of clock periods, then drops to a hold level of about three quarters of that by shorting the first of its four stages. The chain's input is ground, so one NMOS at the first pump node (the stage bypass) clamps that node without shorting a supply, and stage 1's clock is stopped at the same time. A SystemVerilog counter sets the boost interval and runs inside the transistor-level ngspice run through d_cosim and Verilator.
 
-Every analog block is hand-written SPICE on the kit's 5 V/10.5 V devices and MIM capacitors, with the reason for each size beside the device. The IP holds no 1.8 V device. pump_core is drawn by a klayout.db script (layout/pump_core.py), and every transistor row of the specification runs on its extraction. The two level shifters (ls_up) are not drawn and stay schematics.
+Every analog block is hand-written SPICE on the kit's 5 V/10.5 V devices and MIM capacitors, with the reason for each size beside the device. The IP holds no 1.8 V device. pump_core and the level shifter ls_up are drawn by klayout.db scripts (layout/pump_core.py, layout/ls_up.py), so every transistor row of the specification runs on extracted netlists with no schematic left in the analog path.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the electrical characteristics over the corners, the boost and hold timing, and the error budget of the boost level.
 
@@ -25,7 +25,7 @@ D0 to D4 are transfer diodes, each the drain-to-body junction of an nfet_g5v0d10
 
 | Block | File | Ports |
 |---|---|---|
-| ls_up | cells/ls_up.sp | in out outb vlogic vdd vss |
+| ls_up | cells/ls_up.sp, drawn by layout/ls_up.py | in out outb vlogic vdd vss |
 | nocdrv | cells/nocdrv.sp | ck phi1 phi2 vdd vss |
 | bypass | cells/bypass.sp | phi1 hold node1 phi1s gate vdd vss |
 | xfer_diode | cells/xfer_diode.sp | a k |
@@ -40,61 +40,69 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises (len
 
 ## Results
 
-The figures below come from the run of `.ci/run` on commit 1a61ed0 (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core with ls_up as a schematic. signoff's table marks these rows "on the schematic" because ls_up has no layout. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V.
+The figures below come from the run of `.ci/run` on commit a72509a (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core and the extracted ls_up. No row of the specification runs on a schematic, and signoff's table marks none of them so. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V. That run of `.ci/run` took 1132 s (18.9 minutes) on eight cores.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Boost level | at least 6.8 V (7.5 V stretch) | 10.35 V | 8.81 V | 12.00 V |
 | Boost level, 8 mismatch samples | at least 6.8 V | 10.34 to 10.36 V | | |
 | Hold level over boost level | 0.65 to 0.85 | 0.729 | 0.723 | 0.735 |
-| Settling to 90 % of boost | at most 300 periods | 89.8 | 83.8 | 97.8 |
+| Settling to 90 % of boost | at most 300 periods | 89.8 | 83.8 | 97.1 |
 | Ripple at boost, peak to peak | at most 20 mV | 2.91 mV | 2.90 mV | 2.92 mV |
-| Current from the 3.3 V rail, boost | at most 1.5 uA (1.0 uA stretch) | 0.562 uA | | |
-| Current from the 3.3 V rail, hold | at most 1.5 uA | 0.497 uA | | |
+| Current from the 3.3 V rail, boost | at most 1.5 uA (1.0 uA stretch) | 0.568 uA | | |
+| Current from the 3.3 V rail, hold | at most 1.5 uA | 0.504 uA | | |
 | Voltage stress over rating | at most 1.0 | | | 0.759 |
 | Bypass engagement against the count | -1 to +1 periods | -0.249 | -0.249 | -0.249 |
-| Model against transistors, boost (model bench) | within 0.3 V | 0.078 V | 0.081 V | 0.011 V |
+| Model against transistors, boost (model bench) | within 0.3 V | 0.011 V | 0.011 V | 0.000 V |
 | Counter bench failures, Icarus (one corner) | 0 | 0 | | |
 | Counter outputs unknown after reset, Icarus (one corner) | 0 | 0 | | |
 | Counter setup slack, slow and fast Liberty, 5 % derate (stock flow) | at least 0 | 1496.2 ns | | |
 | Counter hold slack, slow and fast Liberty, 5 % derate (stock flow) | at least 0 | 0.126 ns | | |
 | Counter routing and DRC violations (stock flow) | 0 | 0 | | |
-| MIM stack balance (own row, stack bench, schematic) | at most 1.0 | | | 0.671, and 0.787 worst of 8 mismatch samples |
-| ls_up at ss, vdd 3.6 V (own rows, schematic) | ratio at least 2, delay at most 200 ns | | 5.46, 3.3 ns | |
-| nocdrv dead time at ss, vdd 3.6 V (own row, schematic, 8 mismatch samples) | at least 20 ns | | 31.2 ns worst | |
-| nocdrv settled swing over vdd less 50 mV (own row, schematic) | at least 0 | 49.3 mV | 50.0 mV | 49.9 mV |
+| MIM stack balance, 5.1 V start (own rows, stack bench) | at most 1.0 | | | 0.671, and 0.787 worst of 8 mismatch samples |
+| MIM stacks cold, from the worst hot split, vdd 3.6 V (own row, stack bench, 8 mismatch samples) | at most 1.0 | | 0.780 | |
+| MIM stacks cold, from power-up (own rows, pump bench) | at most 1.0 | | C3 0.430, C4 0.445 | |
+| ls_up at ss, vdd 3.6 V (own rows) | ratio at least 2, delay at most 200 ns | | 5.46, 4.2 ns | |
+| nocdrv dead time at ss, vdd 3.6 V (own row, 8 mismatch samples) | at least 20 ns | | 29.5 ns worst | |
+| nocdrv settled swing over vdd less 50 mV (own row) | at least 0 | 49.96 mV | 49.97 mV | 49.94 mV |
+| Bypass latch errors at ss, vdd 3.6 V, ck edges of 1, 5 and 20 ns (own row, bypass bench, 8 mismatch samples) | 0 | | 0 | |
 
-The extraction lowers the boost level by 0.17 V at tt, 0.16 V at ss and 0.19 V at ff from the schematic with its estimated wire loads (10.52 V, 8.97 V, 12.19 V), mostly through the inner plates of the MIM stacks, which carry 10 to 15 fF more than estimated (doc/design_notes.md). The boost current rose from 0.457 uA, because nocdrv's delay stage was mended (finding R9) and the clock nets carry their drawn load.
+The rows of the stack bench and of nocdrv run on the schematics of those blocks, which are drawn only as parts of pump_core, and ls_up's rows run on its extraction. Every bench sets gear integration and a step limit, after a comparison with trapezoidal integration that the design notes record. Against the previous landing (b12998d, ls_up a schematic, trapezoidal integration) the boost current rose from 0.562 uA to 0.568 uA and the hold current from 0.497 uA to 0.504 uA, because the drawn shifters carry the wiring of their latch nodes. The model's error fell from 0.078 V to 0.011 V at tt, because trapezoidal ringing had lifted the model bench's own transistor run by 0.07 V.
 
-pump_core alone has its own configuration (signoff/pump_core.toml), which `.ci/run` signs off with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 68 devices and 12 ports, the layout fault caught, and its dead time on the extraction.
+The drawn blocks have their own configurations, which `.ci/run` signs off with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extraction of each.
 
-| pump_core, extracted | tt | ss | ff |
-|---|---|---|---|
-| Dead time between phi1 and phi2, both orders (at least 20 ns) | 44.2 ns | 49.8 ns | 37.2 ns |
-| Area | 23,381 um2 (237.7 um by 98.4 um) | | |
+| Drawn block | Area | LVS | Own row | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| pump_core (signoff/pump_core.toml) | 23,381 um2 (237.7 um by 98.4 um) | 68 devices and 12 ports, layout fault caught | dead time between phi1 and phi2, both orders, at least 20 ns | 43.3 ns | 50.9 ns | 38.6 ns |
+| ls_up (signoff/ls_up.toml) | 86.2 um2 (11.64 um by 7.41 um) | 10 devices and 6 ports | pull-down to pull-up ratio at ss with vdd 3.6 V, at least 2 | | 5.46 | |
 
 The pump bench also prints figures that no row bounds, from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Boost drift over the last 50 periods before the change (drift_mv) | 0.71 mV | 0.30 mV | 1.39 mV |
+| Boost drift over the last 50 periods before the change (drift_mv) | 0.69 mV | 0.28 mV | 1.35 mV |
 | Node 1's lowest level in boost (node1_low_v) | -0.39 V | -0.50 V | -0.26 V |
-| Node 1's deep n-well junction, mean forward current (dnw1_na) | 3.4 nA | 1.4 nA | 6.5 nA |
-| Node 1 in hold, highest level (hold_node1_v) | 10.7 mV | 8.1 mV | 13.6 mV |
+| Node 1's deep n-well junction, mean forward current (dnw1_na) | 3.5 nA | 1.4 nA | 6.4 nA |
+| Node 1 in hold, highest level (hold_node1_v) | 10.7 mV | 8.1 mV | 13.5 mV |
 | Bypass gate at the release of rst_n in the hold run (hold_gate_v) | 3.30 V | 3.00 V | 3.60 V |
-| Node 1 when the switch closes (switch_node1_v) | -30 mV | -85 mV | -12 mV |
-| Shortest phi1s high pulse, boost and reset runs (phi1s_min_pulse_periods) | 0.492 | 0.490 | 0.492 |
-| Switch opening after phi1 falls, reset run (reset_open_lag_ns) | 1.2 ns | 1.3 ns | 1.0 ns |
+| Node 1 when the switch closes (switch_node1_v) | -45 mV | -211 mV | -16 mV |
+| Shortest phi1s high pulse, boost and reset runs (phi1s_min_pulse_periods) | 0.492 | 0.490 | 0.493 |
+| Switch opening after phi1 falls, reset run (reset_open_lag_ns) | 1.2 ns | 1.4 ns | 1.0 ns |
+| Worst unit of C3 and of C4 over the rating (stack3_unit_ratio, stack4_unit_ratio) | 0.514, 0.526 | 0.430, 0.445 | 0.605, 0.616 |
 
-The stress figure at ff is set by D4's deep n-well junction (12.4 V of its 16.3 V). Node 1 in hold rose from 0.9 mV on the schematic to 10.7 mV on the extraction: phi1 keeps running in hold, and its rising edge lifts the resting phi1s by 17 mV through their drawn coupling, which C1 carries onto node 1 until the switch pulls it back. The crossings of supply, temperature and passives that the corners leave out are in doc/crossings.md, and the layout is pictured below.
+The stress figure at ff is set by D4's deep n-well junction (12.4 V of its 16.3 V). Node 1 in hold reaches 10.7 mV at tt: phi1 keeps running in hold, and its rising edge lifts the resting phi1s by about 17 mV through their drawn coupling, which C1 carries onto node 1 until the switch pulls it back. The crossings of supply, temperature and passives that the corners leave out are in doc/crossings.md, and the layouts are pictured below.
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The MIM field (C1, C2, C4's three units and C3's two) sits on top, the row of ten deep n-well islands with the guard rings around D0 to D2 and the bypass switch below it, and the clock and bypass logic at the bottom right. The picture is made by layout/plot_core.py (`make layout-png`).
+The MIM field (C1, C2, C4's three units and C3's two) sits on top, the row of ten deep n-well islands with the guard rings around D0 to D2 and the bypass switch below it, and the clock and bypass logic at the bottom right.
+
+![ls_up layout](doc/ls_up_layout.png)
+
+In ls_up the input inverter's PMOS sits in its own n-well on vlogic at the top left, the cross-coupled pull-ups and the output inverters' PMOS in the vdd n-well beside it, and the two pull-downs, drawn as mirror images in one diffusion, at the bottom. Both pictures are made by layout/plot_core.py (`make layout-png`).
 
 ## Real-number model
 
-model/pump.sv is a real-number SystemVerilog model of the pump for Icarus Verilog, built on Dickson's analysis as given in Z. Sisman, "Design, implementation, manufacturing and measurements of Dickson charge pump circuits for capacitive micromachined sensor biasing", M.S. thesis, Bilkent University, 2019, section 3.2. The node voltages are reals and start at 0 V. At every clock edge the nodes of the rising phase move up by a_k Vp and those of the falling phase move down by the same amount, where a_k = C/(C + Cs_k) is the stray ratio of node k. Every transfer diode that is then forward-biased beyond its drop shares charge between the capacitances on its two sides (C/a_k at node k, CL at out) until its drop is back to its own value, with the charge kept. This repeats until no diode is forward-biased beyond its drop. vss is an ideal source. The load takes Io T/2 from out at every edge, in one step for the half period just ended.
+model/pump.sv is a real-number SystemVerilog model of the pump for Icarus Verilog, built on Dickson's analysis as given in Z. Sisman, "Design, implementation, manufacturing and measurements of Dickson charge pump circuits for capacitive micromachined sensor biasing", M.S. thesis, Bilkent University, 2019, section 3.2. The node voltages are reals and start at 0 V. At every clock edge the nodes of the rising phase move up by a_k Vp and those of the falling phase move down by the same amount, where a_k = C/(C + Cs_k) is the stray ratio of node k. Every transfer diode that is then forward-biased beyond its drop shares charge between the capacitances on its two sides (C/a_k at node k, CL at out) until its drop is back to its own value, with the charge kept. This repeats until no diode is forward-biased beyond its drop. vss is an ideal source. The balance elements across the units of C3 and C4 are the same device as the transfer diodes, so while phi1 is high node 3 cannot fall below Vp - 2 VD, and while phi2 is high node 4 cannot fall below Vp - 3 VD: the phase then feeds the node through its stack's string of junctions. This acts only while the chain is still low after power-up, where it shortens the settling by about 9 periods at tt, and leaves the steady levels unchanged. The load takes Io T/2 from out at every edge, in one step for the half period just ended.
 
 While hold is high, node 1 is held at 0 V as a second ideal source and its clock no longer moves it. In steady state the model settles to Dickson's levels, with f = 200 kHz and D0's drop as its own parameter VD0:
 
@@ -128,6 +136,8 @@ A bench that instantiates pump sets its parameters as usual. The testbench model
 
 model/run_model.py builds and runs the testbench for the scripts and the tests, and raises on a failed compile, a missing or unparsed line, or an echoed value that differs from the one sent. tests/test_model.py checks the boost and hold levels against the formulas within 5 mV at a_k = 1 and 0.9 with equal drops of 0.5 V, and with four different a_k and VD0 = 0.3 V.
 
+The model bench also runs the model and its own pump_core boost run from the same start, ck's first rising edge with every node at 0 V, and prints the periods that each takes to reach 90 % of its boost level (model_settle_periods, transistor_settle_periods). In the run of `.ci/run` on commit a72509a they are 83.5 and 84.5 at ss, 90.5 and 90.6 at tt, and 98.5 and 97.8 at ff.
+
 `make model-fall` and `make model-sweep` take the parameters from the model bench at CORNER (default tt_27C_3v3), which prints a1 to a4, c_pf, vd0_v, vd_v, vp_v, cl_pf and io_na into build/model/CORNER/spec/model/CORNER/command.log.
 
 | Target | Run | Output in build/model |
@@ -148,17 +158,18 @@ Besides signoff the project uses ngspice 45 with its d_cosim code model and `vln
 On a fresh machine these commands do the set-up and the work:
 
 ```
-make gds          # draws pump_core into build/gds/pump_core.gds
-make sim          # builds the counter model, then runs the pump bench at typical and prints its figures
+make gds          # draws pump_core and ls_up into build/gds
+make sim          # builds the counter model and both layouts, then runs the pump bench at typical and prints its figures
 make test         # installs numpy, pytest and matplotlib if needed, then runs the measurement and model tests
 make model-fall   # runs the model bench at typical, then the model's fall from boost to hold
 make model-sweep  # the same bench, then the model against load current and len
 make crossings    # runs the block benches and the pump bench at the crossings (doc/crossings.md)
-make layout-png   # redraws doc/pump_core_layout.png from the GDS
+make stopped      # stops the clock after a boost, at typical and at fast and hot, for the datasheet
+make layout-png   # redraws doc/pump_core_layout.png and doc/ls_up_layout.png from the GDS
 make flow         # takes the counter through the stock flow to a routed block and prints its slack and violations
 ```
 
-`make signoff` runs the whole sign-off of the circuit (`signoff run signoff/robustbiaspump.toml`), and `signoff run signoff/pump_core.toml` that of the drawn core. `.ci/run` is what CI runs. The block benches are run one corner at a time while designing, for example `signoff sim signoff/robustbiaspump.toml nocdrv --corner ss_m20C_3v0 --at vdd=3.6`.
+`make signoff` runs the whole sign-off of the circuit (`signoff run signoff/robustbiaspump.toml`), and `signoff run signoff/pump_core.toml` and `signoff run signoff/ls_up.toml` those of the drawn blocks. `.ci/run` is what CI runs. The block benches are run one corner at a time while designing, for example `signoff sim signoff/robustbiaspump.toml nocdrv --corner ss_m20C_3v0 --at vdd=3.6`.
 
 ## Layout of the repository
 
@@ -167,11 +178,11 @@ make flow         # takes the counter through the stock flow to a routed block a
 | cells | one SPICE subcircuit a block |
 | rtl | the counter and its d_cosim wrapper |
 | model | the real-number model, its testbench and the scripts that run it |
-| benches | the pump bench, the block benches and pump_core's dead-time bench |
-| layout | the klayout.db script of pump_core, one module a region, and the picture script |
+| benches | the pump bench, the block benches, pump_core's dead-time bench, and the stopped-clock bench with its configuration (benches/datasheet.toml) |
+| layout | the klayout.db scripts of pump_core (one module a region) and ls_up, and the picture script |
 | crossings | the configuration and script of the crossing runs |
 | measure | Python measurements that .meas cannot make (voltage stress, phi1s pulse widths, bypass latch periods) |
 | flow | the counter's flow configuration and SDC, the flow script, its per-corner timing script and report reader |
-| signoff | the sign-off configurations (the circuit, and pump_core as drawn), the locked limits and the pending list |
+| signoff | the sign-off configurations (the circuit, and pump_core and ls_up as drawn), the locked limits and the pending list |
 | tests | measurement tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc | design notes, the design review table, the crossing table and the layout picture |

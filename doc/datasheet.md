@@ -1,6 +1,6 @@
 # robustbiaspump datasheet
 
-robustbiaspump is a bias generator for a capacitive MEMS sensor on SKY130. It pumps the 3.3 V supply to a boost level of 8.8 V to 12.0 V into the sensor (10 pF in parallel with 10 nA) for a programmable number of clock periods, then drops to a hold level of about 0.73 of that. It draws about 0.56 uA in boost and 0.50 uA in hold. You set the boost interval with the static len pins and start it by releasing rst_n.
+robustbiaspump is a bias generator for a capacitive MEMS sensor on SKY130. It pumps the 3.3 V supply to a boost level of 8.8 V to 12.0 V into the sensor (10 pF in parallel with 10 nA) for a programmable number of clock periods, then drops to a hold level of about 0.73 of that. It draws about 0.57 uA in boost and 0.50 uA in hold. You set the boost interval with the static len pins and start it by releasing rst_n.
 
 The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS clamps the first pump node to vss and the first stage's clock stops, so three stages remain. A counter in the 1.8 V domain sets the interval, and two level shifters carry the clock and the counter's hold output into the 3.3 V domain.
 
@@ -42,7 +42,7 @@ The corners below tie process, supply and temperature together: ss at 3.0 V and 
 
 ## Electrical characteristics
 
-The transistor figures come from the extracted pump_core with the level shifters as schematics, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit 1a61ed0. The model figures come from the model bench (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
+The transistor figures come from the extracted pump_core and the extracted level shifters, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit a72509a. The model figures come from the model bench in the same run (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
 
 | Parameter | ss | tt | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -50,16 +50,53 @@ The transistor figures come from the extracted pump_core with the level shifters
 | Boost level, 8 mismatch samples at tt | | 10.34 to 10.36 V | | at least 6.8 V | extracted |
 | Hold level | 6.38 V | 7.55 V | 8.82 V | | extracted |
 | Hold over boost | 0.723 | 0.729 | 0.735 | 0.65 to 0.85 | extracted |
-| Settling from the release of rst_n to 90 % of boost | 83.8 periods | 89.8 periods | 97.8 periods | at most 300 | extracted |
+| Settling from the release of rst_n to 90 % of boost | 83.8 periods | 89.8 periods | 97.1 periods | at most 300 | extracted |
 | Ripple at boost, peak to peak | 2.90 mV | 2.91 mV | 2.92 mV | at most 20 mV | extracted |
-| Supply current in boost | | 0.562 uA | | at most 1.5 uA | extracted |
-| Supply current in hold | | 0.497 uA | | at most 1.5 uA | extracted |
+| Supply current in boost | | 0.568 uA | | at most 1.5 uA | extracted |
+| Supply current in hold | | 0.504 uA | | at most 1.5 uA | extracted |
 | Worst device voltage over its rating | | | 0.759 | at most 1.0 | extracted |
 | Bypass engagement against the count | -0.249 periods | -0.249 periods | -0.249 periods | -1 to +1 | extracted |
 | Boost level, model | 8.80 V | 10.34 V | 12.00 V | | model |
-| Model against transistors, boost | 0.081 V | 0.078 V | 0.011 V | at most 0.3 V | model and extracted |
+| Model against transistors, boost | 0.011 V | 0.011 V | 0.000 V | at most 0.3 V | model and extracted |
 
-The model's transistor reference is the model bench's own boost run of pump_core alone (8.88 V, 10.42 V and 12.01 V), driven by an ideal ck source without the level shifters and the counter. At tt it sits 0.07 V above the whole circuit.
+The model's transistor reference is the model bench's own boost run of pump_core alone (8.82 V, 10.35 V and 12.00 V), driven by an ideal ck source without the level shifters and the counter. It agrees with the whole circuit within 3 mV.
+
+### Supply sensitivity
+
+The boost and hold levels follow vdd through the clock swing. The pump bench at tt with vdd at 3.0 V, 3.3 V and 3.6 V (`signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --at vdd=3.0 --samples 0`, and so on, extracted, at 27 C with the tt process) gives these levels:
+
+| vdd | 3.0 V | 3.3 V | 3.6 V | Sensitivity |
+|---|---|---|---|---|
+| Boost level | 9.203 V | 10.349 V | 11.496 V | 3.82 V/V |
+| Hold level | 6.698 V | 7.549 V | 8.401 V | 2.84 V/V |
+| Supply current in boost | 0.504 uA | 0.568 uA | 0.636 uA | |
+| Supply current in hold | 0.446 uA | 0.504 uA | 0.566 uA | |
+
+The error budget below gives 1.142 V of boost for 0.3 V of supply at tt, or 3.81 V/V, which is a1 + a2 + a3 + a4. The hold level's 2.84 V/V is a2 + a3 + a4 (2.84). Both levels are straight lines across the range to within 1 mV. A bias that must not follow the supply needs a regulated vdd or a later regulation loop.
+
+### Clock stopped after a boost
+
+If clk stops low while the pump boosts, phi2 rests at vdd and phi1 and phi1s at vss, and nothing drives charge into the output. The bench benches/stopped.sp boosts for 600 periods with len = 1023, stops the clock low, and measures over 20 periods from 20 periods after the stop (`make stopped`, which runs `signoff sim benches/datasheet.toml stopped` at two corners, extracted):
+
+| Figure | tt, 3.3 V, 27 C | ff, 3.6 V, 85 C |
+|---|---|---|
+| Boost level before the stop | 10.35 V | 12.00 V |
+| Current from vdd, clock stopped | 1.24 nA | 3.66 nA |
+| Current from vlogic, clock stopped | 0.01 nA | 0.26 nA |
+| Fall of the output | 0.90 V/ms | 0.93 V/ms |
+
+The output falls at about the sensor's own Io/CL (10 nA on 10 pF, 1.0 V/ms), a little slower because the chain's stored charge follows it down through D4. At that rate the boost level is gone within about 10 ms, so the clock must run for as long as the sensor needs its bias. The supply current is leakage, since no stage switches. Stopping the clock is not a power-down mode: the phase that rests high forward-biases the balance elements of its stack once the output has fallen below it (design review, R18), which these 60 periods of stopped clock do not reach.
+
+### Block currents
+
+The block benches drive each block with the cells that it drives in pump_core and give its own supply current (ls_up on its extraction, nocdrv on its schematic less the charge that its loads take), each at its corner's own supply (`signoff sim signoff/robustbiaspump.toml ls_up nocdrv --corner CORNER --at vdd=VDD --samples 0`):
+
+| Block | ss, 3.0 V | tt, 3.3 V | ff, 3.6 V | Budget (tt) |
+|---|---|---|---|---|
+| ls_up, each instance (the clock shifter, the larger) | 26.8 nA | 31.3 nA | 38.8 nA | 50 nA |
+| nocdrv | 101 nA | 148 nA | 210 nA | 150 nA |
+
+The plan budgets both blocks at tt only. nocdrv at ff exceeds its tt budget by 40 %, which the whole circuit's boost current of 0.67 uA at ff still carries well inside 1.5 uA.
 
 ## Boost and hold timing
 
@@ -67,13 +104,13 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises, so 
 
 ![Pump output](pump_output.png)
 
-The plot shows the pump bench at tt on the extracted core (`signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0`, plotted by measure/plot_output.py through `make datasheet-plots`). The boost run holds after 500 periods, and the hold run starts in hold.
+The plot shows the pump bench at tt on the extracted core and level shifters (`signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0` on commit a72509a, plotted by measure/plot_output.py as `make datasheet-plots` does). The boost run holds after 500 periods, and the hold run starts in hold.
 
-After hold rises, only the load current discharges the output capacitance, so the output falls along a straight line at Io/CL, 1 mV/us. At tt the model puts the fall from 10.34 V to within 1 % of the 7.56 V hold level at 722 periods (3.6 ms) after hold rises (`make model-fall CORNER=tt_27C_3v3`, model). If the boost interval is too short for the output to settle, the output at the change is lower, as the right-hand curve below shows.
+After hold rises, only the load current discharges the output capacitance, so the output falls along a straight line at Io/CL, 1 mV/us. At tt the model puts the fall from 10.34 V to within 1 % of the 7.56 V hold level at 721 periods (3.6 ms) after hold rises (`make model-fall CORNER=tt_27C_3v3`, model). If the boost interval is too short for the output to settle, the output at the change is lower, as the right-hand curve below shows.
 
 ![Model sweeps](model_sweep.png)
 
-The curves come from `make model-sweep CORNER=tt_27C_3v3` (model/sweep.py, model parameters from the model bench at tt). The output after 500 periods falls by 0.187 V for every 10 nA of load, from 10.53 V unloaded to 8.66 V at 100 nA. The output at the end of the boost reaches 10.26 V at len = 209 and 10.34 V from len = 354 on.
+The curves come from `make model-sweep CORNER=tt_27C_3v3` (model/sweep.py, model parameters from the model bench at tt). The output after 500 periods falls by 0.187 V for every 10 nA of load, from 10.53 V unloaded to 8.65 V at 100 nA. The output at the end of the boost reaches 10.27 V at len = 209 and 10.34 V from len = 354 on. The model's settling now includes the balance elements' start-up current and agrees with its transistor run within 1.2 % at every corner (90.5 against 90.6 periods at tt).
 
 ## Error budget of the boost level
 
@@ -85,31 +122,33 @@ Here a_k = C/(C + Cs_k) is node k's stray ratio, Vp the clock swing, C the pump 
 
 | Parameter | ss | tt | ff |
 |---|---|---|---|
-| a1, a2, a3, a4 | 0.966, 0.972, 0.952, 0.926 | 0.967, 0.971, 0.949, 0.920 | 0.965, 0.971, 0.946, 0.915 |
+| a1, a2, a3, a4 | 0.968, 0.972, 0.952, 0.925 | 0.967, 0.971, 0.949, 0.920 | 0.967, 0.971, 0.946, 0.914 |
 | C | 1.144 pF | 1.017 pF | 0.898 pF |
 | VD0 | 0.484 V | 0.368 V | 0.214 V |
 | VD | 0.500 V | 0.418 V | 0.312 V |
-| Vp | 3.001 V | 3.301 V | 3.600 V |
+| Vp | 3.000 V | 3.300 V | 3.600 V |
 
 Each term of the budget, in volts, from those parameters. The table was generated by model/budget.py (`make budget`, which runs the model bench at the three corners first).
 
 | Term | ss_m20C_3v0 | tt_27C_3v3 | ff_85C_3v6 |
 |---|---|---|---|
-| Four stages at the clock swing, 4 Vp | +12.005 V | +13.205 V | +14.399 V |
-| Stray ratios, -(4 - a1 - a2 - a3 - a4) Vp | -0.551 V | -0.633 V | -0.728 V |
+| Four stages at the clock swing, 4 Vp | +12.000 V | +13.200 V | +14.400 V |
+| Stray ratios, -(4 - a1 - a2 - a3 - a4) Vp | -0.544 V | -0.633 V | -0.728 V |
 | Load current, -Io/f times the sum of a_k/C | -0.167 V | -0.187 V | -0.212 V |
 | First drop, D0 with node 1's junction, -VD0 | -0.484 V | -0.368 V | -0.214 V |
 | Drops of D1 to D4, -4 VD | -1.999 V | -1.673 V | -1.248 V |
-| Boost level | +8.805 V | +10.344 V | +11.999 V |
-| Hold level, stages 2 to 4 | +6.431 V | +7.566 V | +8.791 V |
-| Supply at 3.0 V instead of the corner's | +0.000 V | -1.143 V | -2.279 V |
-| Supply at 3.6 V instead of the corner's | +2.291 V | +1.143 V | +0.000 V |
+| Boost level | +8.806 V | +10.340 V | +11.999 V |
+| Hold level, stages 2 to 4 | +6.427 V | +7.562 V | +8.787 V |
+| Supply at 3.0 V instead of the corner's | +0.000 V | -1.142 V | -2.279 V |
+| Supply at 3.6 V instead of the corner's | +2.291 V | +1.142 V | +0.000 V |
 | Ripple, -Io T/CL, peak to peak | -0.005 V | -0.005 V | -0.005 V |
 
-The supply rows move the clock swing with vdd and keep the corner's stray ratios and drops. The drops carry the temperature: from -20 C to 85 C they fall from 2.48 V to 1.46 V in all, the largest term after the supply. The stray ratios cost 0.55 V to 0.73 V, and the load current 0.17 V to 0.21 V. The budget's ripple term is Io T/CL, 5 mV. The transistor runs show 2.9 mV, because D4 conducts through part of each period and the output discharges unfed only through the rest. The slowest case that the ranges allow, ss at 3.0 V and -20 C, keeps 2.0 V above the 6.8 V limit.
+The supply rows move the clock swing with vdd and keep the corner's stray ratios and drops. The drops carry the temperature: from -20 C to 85 C they fall from 2.48 V to 1.46 V in all, the largest term after the supply. The stray ratios cost 0.54 V to 0.73 V, and the load current 0.17 V to 0.21 V. The budget's ripple term is Io T/CL, 5 mV. The transistor runs show 2.9 mV, because D4 conducts through part of each period and the output discharges unfed only through the rest. The slowest case that the ranges allow, ss at 3.0 V and -20 C, keeps 2.0 V above the 6.8 V limit.
 
 ## Layout
 
-pump_core is drawn by layout/pump_core.py (`make gds`) in 237.7 um by 98.4 um (23,381 um2). It is clean in the kit's KLayout DRC deck and in Magic's full rules, and matches its schematic in netgen LVS (`signoff run signoff/pump_core.toml`). The level shifters and the counter are not drawn: the counter goes through the stock OpenROAD flow on sky130_fd_sc_hd on its own (`make flow`).
+pump_core is drawn by layout/pump_core.py (`make gds`) in 237.7 um by 98.4 um (23,381 um2), and ls_up by layout/ls_up.py in 11.64 um by 7.41 um (86.2 um2). Each is clean in the kit's KLayout DRC deck and in Magic's full rules, and matches its schematic in netgen LVS (`signoff run signoff/pump_core.toml`, `signoff run signoff/ls_up.toml`). The counter is not drawn with the analog blocks: it goes through the stock OpenROAD flow on sky130_fd_sc_hd on its own (`make flow`).
 
 ![pump_core layout](pump_core_layout.png)
+
+![ls_up layout](ls_up_layout.png)
