@@ -32,7 +32,7 @@ def main():
         axis.plot(raw.time * 1e3, raw.voltage("out"), label=label, linewidth=1)
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("out (V)")
-    axis.set_title(f"Pump output into 10 pF and 10 nA, extracted pump_core, {folder.name}")
+    axis.set_title(f"Pump output into 10 pF and 10 nA, extracted pump_core and ls_up, {folder.name}")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower right")
     figure.tight_layout()
