@@ -1,13 +1,11 @@
 # Post-processing of the bypass bench
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, run_folder
 from measure.netlist import param_value, read_params
 from measure.pulses import high_pulses
 from measure.rawfile import read_raw
@@ -107,12 +105,7 @@ def summarize(periods_by_run, period):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasureError(f"run folder {folder} does not exist")
+    folder = run_folder()
 
     # supply and clock period from the deck
     deck = folder / "run.sp"

@@ -1,10 +1,8 @@
 # Post-processing of the pump bench
 
-import os
 import sys
-from pathlib import Path
 
-from measure import MeasureError
+from measure import MeasureError, run_folder
 from measure.netlist import kit_devices, param_value, read_netlist, read_params
 from measure.pulses import PulseError, shortest_high_pulse
 from measure.rawfile import read_raw
@@ -21,12 +19,7 @@ STACKS = (("stack3", ("xdut.c3mid",)), ("stack4", ("xdut.c4low", "xdut.c4high"))
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasureError(f"run folder {folder} does not exist")
+    folder = run_folder()
 
     # read the deck and list the devices under check
     deck = folder / "run.sp"
