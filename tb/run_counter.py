@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from measure.values import read_values
+
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SECONDS = 600
 WORDING = {
@@ -16,11 +18,6 @@ WORDING = {
     "repeated": "the bench printed more than one {name} line",
     "missing": "the bench printed no {name} line",
 }
-
-# Signoff runs this file as a script, so the project root is put on the path to reach measure.
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-from measure.values import read_values  # noqa: E402
 
 
 class BenchError(Exception):
