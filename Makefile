@@ -25,19 +25,23 @@ $(COSIM_LIB): $(COSIM_SRC)
 		$(COSIM_TOP).v $(abspath rtl/counter.sv)
 	test -f $@
 
-# pump_core and ls_up layouts from their klayout.db scripts
+# pump_core, ls_up and discharge layouts from their klayout.db scripts
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/pump_core.gds
 LS_UP_GDS := build/gds/ls_up.gds
-LAYOUT_SRC := $(filter-out layout/ls_up.py,$(wildcard layout/*.py))
+DISCHARGE_GDS := build/gds/discharge.gds
+LAYOUT_SRC := $(filter-out layout/ls_up.py layout/discharge.py,$(wildcard layout/*.py))
 
-gds: $(GDS) $(LS_UP_GDS)
+gds: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS)
 
 $(GDS): $(LAYOUT_SRC)
 	$(LAYOUT_PYTHON) layout/pump_core.py $@
 
 $(LS_UP_GDS): layout/ls_up.py layout/common.py
 	$(LAYOUT_PYTHON) layout/ls_up.py $@
+
+$(DISCHARGE_GDS): layout/discharge.py layout/common.py
+	$(LAYOUT_PYTHON) layout/discharge.py $@
 
 # pictures of the drawn core and level shifter for the docs
 layout-png: $(GDS) $(LS_UP_GDS)

@@ -28,3 +28,15 @@ CSW3M c3mid vss 4f
 CSW4L c4low vss 4f
 CSW4H c4high vss 4f
 .ends dnw_junctions
+
+* Island of the discharge switch's upper device, drawn 6 um by 6 um as the pump core's. Its p-well
+* (mid) is the 3.94 um square inside the n-well ring, 15.52 um2 and 15.76 um. The deep n-well sits
+* on vdd, a stiff node, so both junctions keep their drawn area and perimeter.
+.subckt discharge_junctions mid vdd vss
+* The kit's diode has 0.9 nohm in series, and on a node as weak as mid that conductance hides
+* microamps of error in double precision (the transient then stalls with mid near vdd less a
+* threshold). 1 kohm of p-well resistance in series keeps mid's current balance exact.
+RPW mid pwell 1k
+XJPW pwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=23.47 perim=0
+XJDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=355 perim=0
+.ends discharge_junctions

@@ -1,0 +1,229 @@
+"""discharge layout"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import box, label, new_layout  # noqa: E402
+
+GRID = 0.005
+
+# island, as the pump core's
+WELL = 6.0
+WELL_OUT = 0.4
+WELL_IN = 1.03
+
+# devices: W, L
+UPPER = (1.0, 1.0)
+LOWER = (0.42, 12.0)
+SD = 0.29
+CUT = 0.17
+
+# placement
+MARGIN = 1.0
+LOWER_TO_WELL = 3.0
+TAP_BELOW = 1.6
+ISLAND_X = 11.8
+PORTS = "out mid pd vdd vss"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def frame(cell, name, x1, y1, x2, y2, width):
+    """Draw a rectangular ring of the given width inside the box"""
+    box(cell, name, x1, y1, x2, y1 + width)
+    box(cell, name, x1, y2 - width, x2, y2)
+    box(cell, name, x1, y1, x1 + width, y2)
+    box(cell, name, x2 - width, y1, x2, y2)
+
+
+def cuts(cell, name, x1, y1, x2, y2, size=CUT, pitch=0.5):
+    """Fill a box with square cuts, centred both ways"""
+    nx = max(1, int(math.floor((x2 - x1 - size) / pitch + 1e-6)) + 1)
+    ny = max(1, int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1)
+    left = snap(x1 + (x2 - x1 - size - (nx - 1) * pitch) / 2)
+    bottom = snap(y1 + (y2 - y1 - size - (ny - 1) * pitch) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = left + i * pitch
+            y = bottom + j * pitch
+            box(cell, name, x, y, x + size, y + size)
+
+
+def frame_cuts(cell, name, x1, y1, x2, y2, offset):
+    """Place cuts on a ring's centre line, offset in from its outer edge"""
+    half = CUT / 2
+    a, b = x1 + offset, x2 - offset
+    c, d = y1 + offset, y2 - offset
+    cuts(cell, name, a - half, c - half, b + half, c + half)
+    cuts(cell, name, a - half, d - half, b + half, d + half)
+    cuts(cell, name, a - half, c + half + 0.33, a + half, d - half - 0.33)
+    cuts(cell, name, b - half, c + half + 0.33, b + half, d - half - 0.33)
+
+
+def mcon(cell, x, y):
+    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, "met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def wire(cell, x1, y1, x2, y2, width=0.29):
+    """Run met1 between two points, horizontal or vertical"""
+    half = width / 2
+    box(cell, "met1", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+# devices
+
+def hv_nfet(cell, x, y, width, length, gate_below=False):
+    """Draw a g5v0d10v5 nfet, diffusion lower-left at (x, y), source on the left
+
+    Returns the source and drain contact columns' left x, the gate's x and the
+    gate contact's lower y.
+    """
+    x2 = x + 2 * SD + length
+    g1 = x + SD
+    g2 = g1 + length
+    gate_x = snap((g1 + g2) / 2)
+    box(cell, "diff", x, y, x2, y + width)
+    box(cell, "nsdm", x - 0.125, y - 0.125, x2 + 0.125, y + width + 0.125)
+    box(cell, "hvntm", x - 0.185, y - 0.185, x2 + 0.185, y + width + 0.185)
+
+    # gate and its contact head, 0.19 off the diffusion
+    if gate_below:
+        head = y - 0.19 - CUT
+        box(cell, "poly", g1, head - 0.08, g2, y + width + 0.13)
+    else:
+        head = y + width + 0.19
+        box(cell, "poly", g1, y - 0.13, g2, head + CUT + 0.08)
+    box(cell, "licon", gate_x - 0.085, head, gate_x + 0.085, head + CUT)
+    box(cell, "npc", gate_x - 0.185, head - 0.1, gate_x + 0.185, head + CUT + 0.1)
+
+    # source and drain contacts, each under an li column
+    source_x = x + 0.06
+    drain_x = x2 - 0.06 - CUT
+    for column in (source_x, drain_x):
+        cuts(cell, "licon", column, y + 0.06, column + CUT, y + width - 0.06, pitch=0.34)
+        box(cell, "li", column, y - 0.005, column + CUT, y + width + 0.005)
+    return source_x, drain_x, gate_x, head
+
+
+def island(cell, x0, y0):
+    """Draw the upper device in its deep n-well, the well's lower-left at (x0, y0)
+
+    The n-well ring and the gate are on vdd, the p-well tap and the source on
+    mid. Returns the ring's li centre x on the left side, the mid landing on the
+    p-well tap and the drain's landing.
+    """
+    s = WELL
+    box(cell, "dnwell", x0, y0, x0 + s, y0 + s)
+
+    # n-well ring and its n+ tap, on vdd
+    frame(cell, "nwell", x0 - WELL_OUT, y0 - WELL_OUT, x0 + s + WELL_OUT, y0 + s + WELL_OUT,
+          WELL_OUT + WELL_IN)
+    frame(cell, "tap", x0 - 0.07, y0 - 0.07, x0 + s + 0.07, y0 + s + 0.07, 0.41)
+    frame(cell, "nsdm", x0 - 0.195, y0 - 0.195, x0 + s + 0.195, y0 + s + 0.195, 0.66)
+    frame(cell, "li", x0 - 0.03, y0 - 0.03, x0 + s + 0.03, y0 + s + 0.03, 0.33)
+    frame_cuts(cell, "licon", x0 - 0.07, y0 - 0.07, x0 + s + 0.07, y0 + s + 0.07, 0.205)
+
+    # p-well tap on mid, clear of the ring
+    box(cell, "tap", x0 + 1.2, y0 + 1.2, x0 + s - 1.2, y0 + 1.61)
+    box(cell, "psdm", x0 + 1.075, y0 + 1.075, x0 + s - 1.075, y0 + 1.735)
+    cuts(cell, "licon", x0 + 1.32, y0 + 1.32, x0 + s - 1.32, y0 + 1.49)
+    box(cell, "li", x0 + 1.2, y0 + 1.245, x0 + s - 1.2, y0 + 1.575)
+
+    # upper device in the middle, gate contact above
+    x = snap(x0 + s / 2 - (2 * SD + UPPER[1]) / 2)
+    source_x, drain_x, gate_x, head = hv_nfet(cell, x, y0 + 2.2, *UPPER)
+
+    # source down to the p-well tap
+    box(cell, "li", source_x, y0 + 1.245, source_x + CUT, y0 + 2.2)
+
+    # gate up to the ring's top side
+    box(cell, "li", gate_x - 0.085, head, gate_x + 0.085, y0 + s)
+
+    # land mid, the drain and vdd in met1
+    mid = (snap(x0 + s - 1.6), y0 + 1.41)
+    mcon(cell, *mid)
+    drain = (drain_x + CUT / 2, y0 + 2.7)
+    mcon(cell, *drain)
+    ring = (x0 + 0.135, y0 + s / 2)
+    mcon(cell, *ring)
+    return ring, mid, drain
+
+
+def draw_discharge(layout):
+    cell = layout.create_cell("discharge")
+
+    # rows, bottom to top: vss tap, pd contact, lower device, island
+    tap_y = MARGIN + 0.5
+    lower_y = snap(tap_y + TAP_BELOW)
+    y0 = snap(lower_y + LOWER[0] + LOWER_TO_WELL + WELL_OUT)
+    x0 = ISLAND_X
+    width = snap(x0 + WELL + WELL_OUT + 3.0)
+    height = snap(y0 + WELL + WELL_OUT + MARGIN)
+
+    # upper device in its island
+    ring, mid, drain = island(cell, x0, y0)
+
+    # lower device, drain end under the island's mid landing
+    lower_x = snap(mid[0] + 0.2 - (2 * SD + LOWER[1]))
+    source_x, drain_x, gate_x, head = hv_nfet(cell, lower_x, lower_y, *LOWER, gate_below=True)
+
+    # vss tap strip in the substrate, source strapped down to it
+    tap_left, tap_right = MARGIN, snap(lower_x + 2 * SD + LOWER[1] + 0.5)
+    box(cell, "tap", tap_left, tap_y - 0.2, tap_right, tap_y + 0.2)
+    box(cell, "psdm", tap_left - 0.125, tap_y - 0.325, tap_right + 0.125, tap_y + 0.325)
+    cuts(cell, "licon", tap_left + 0.12, tap_y - 0.085, tap_right - 0.12, tap_y + 0.085, pitch=0.34)
+    box(cell, "li", tap_left, tap_y - 0.165, tap_right, tap_y + 0.165)
+    box(cell, "li", source_x, tap_y, source_x + CUT, lower_y + 0.1)
+    cuts(cell, "mcon", tap_left + 0.2, tap_y - 0.085, tap_right - 0.2, tap_y + 0.085, pitch=0.36)
+    box(cell, "met1", tap_left, tap_y - 0.3, tap_right, tap_y + 0.3)
+
+    # pd gate contact out to a met1 pad on the left
+    pd = (snap(gate_x), snap(head + CUT / 2))
+    box(cell, "li", gate_x - 0.085, head - 0.08, gate_x + 0.085, head + CUT + 0.08)
+    mcon(cell, *pd)
+
+    # mid: lower drain up to the p-well tap
+    lower_drain = (drain_x + CUT / 2, snap(lower_y + LOWER[0] / 2))
+    mcon(cell, *lower_drain)
+    wire(cell, lower_drain[0], lower_drain[1], mid[0], lower_drain[1])
+    wire(cell, mid[0], lower_drain[1], mid[0], mid[1])
+
+    # out: drain to the right edge
+    out = (snap(x0 + WELL + WELL_OUT + 2.0), drain[1])
+    wire(cell, drain[0], drain[1], out[0], out[1])
+
+    # vdd: ring to the left
+    vdd = (snap(x0 - WELL_OUT - 2.0), ring[1])
+    wire(cell, vdd[0], vdd[1], ring[0], ring[1])
+
+    # ports, labelled on met1
+    ports = {"out": out, "mid": (mid[0], snap((lower_drain[1] + mid[1]) / 2)), "pd": pd,
+             "vdd": vdd, "vss": ((tap_left + tap_right) / 2, tap_y)}
+    for net in PORTS.split():
+        label(cell, "met1.label", net, *ports[net])
+
+    # thick oxide over the whole cell
+    box(cell, "hvi", 0, 0, width, height)
+    box(cell, "boundary", 0, 0, width, height)
+    return cell
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/discharge.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    print("drawing discharge")
+    layout = new_layout()
+    cell = draw_discharge(layout)
+    size = cell.dbbox()
+    print(f"discharge {size.width():.2f} x {size.height():.2f} um, {size.area():.1f} um2")
+    layout.write(out)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
