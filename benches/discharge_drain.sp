@@ -22,13 +22,17 @@ Vsink sink 0 0
 XDUT out mid pd vdd sink discharge
 xjunctions mid vdd 0 discharge_junctions
 
+* upper device's drain to source (and body) and drain to gate
+Bvds vds 0 v=v(out)-v(mid)
+Bvdg vdg 0 v=v(out)-v(vdd)
+
 .tran 10n 250u 0 20n uic
 
 .meas tran mid_before find v(mid) at=19.9u
 .meas tran sink_avg avg i(Vsink) from=22u to=24u
 .meas tran sink_ua param='sink_avg*1e6'
-.meas tran vds_max max v(out,mid) from=20u to=250u
-.meas tran vdg_max max v(out,vdd) from=20u to=250u
+.meas tran vds_max max v(vds) from=20u to=250u
+.meas tran vdg_max max v(vdg) from=20u to=250u
 .meas tran out_low when v(out)=0.1 fall=1
 .meas tran discharge_us param='(out_low-20u)*1e6'
 .meas tran out_end find v(out) at=250u

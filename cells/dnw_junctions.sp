@@ -30,13 +30,15 @@ CSW4H c4high vss 4f
 .ends dnw_junctions
 
 * Island of the discharge switch's upper device, drawn 6 um by 6 um as the pump core's. Its p-well
-* (mid) is the 3.94 um square inside the n-well ring, 15.52 um2 and 15.76 um. The deep n-well sits
-* on vdd, a stiff node, so both junctions keep their drawn area and perimeter.
+* (mid) is the 3.94 um square inside the n-well ring, 15.52 um2 and 15.76 um, given as 23.47 um2
+* with no perimeter as above.
+* The kit's pw2dn subcircuit stops every transient on mid with a timestep too small, because its
+* 0.9 nohm series resistance on so weak a node swamps the current balance in double precision. The
+* junction is therefore a plain diode with the kit's pw2dn saturation current, emission coefficient,
+* temperature terms, zero-bias capacitance and breakdown, and no series resistance.
 .subckt discharge_junctions mid vdd vss
-* The kit's diode has 0.9 nohm in series, and on a node as weak as mid that conductance hides
-* microamps of error in double precision (the transient then stalls with mid near vdd less a
-* threshold). 1 kohm of p-well resistance in series keeps mid's current balance exact.
-RPW mid pwell 1k
-XJPW pwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=23.47 perim=0
+DPW mid vdd pw2dn_island
 XJDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=355 perim=0
+CSWDN vdd vss 4f
+.model pw2dn_island d is=3.45e-28 n=1.0791 eg=1.17 xti=3 cjo=7f m=0.34 vj=0.59 bv=16.38 ibv=1e-3 tnom=30
 .ends discharge_junctions

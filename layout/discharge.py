@@ -142,7 +142,7 @@ def island(cell, x0, y0):
     box(cell, "li", source_x, y0 + 1.245, source_x + CUT, y0 + 2.2)
 
     # gate up to the ring's top side
-    box(cell, "li", gate_x - 0.085, head, gate_x + 0.085, y0 + s)
+    box(cell, "li", gate_x - 0.085, head - 0.08, gate_x + 0.085, y0 + s)
 
     # land mid, the drain and vdd in met1
     mid = (snap(x0 + s - 1.6), y0 + 1.41)
