@@ -159,3 +159,9 @@ Every figure of the pump bench at tt, with both level shifters drawn, is the sam
 layout/ls_up.py draws ls_up in 11.64 um by 7.405 um (86.2 um2). The vlogic n-well of the input inverter's PMOS stands 2.0 um from the vdd n-well of the pull-ups (nwell.8). The pull-downs share one diffusion as mirror images, and so do the pull-ups. Each pull-up's gate contact sits 0.515 um off the gate centre towards its own drain, because at the centre the gate stubs would have met the pull-down drain stubs whatever the track order. DRC and LVS were clean on the first drawing.
 
 On the extraction each shifter draws 31.3 nA at tt, against 22.6 nA on the schematic with the drawn junction areas. The wiring on q and qb slows the flip, so the pull-up and pull-down fight for longer. The first track order put q beside qb (1.0 fF between them) and gave 32.6 nA; q and qb now run on the outer tracks (0.59 fF). The pull-down to pull-up ratio is now measured on the drawn latch itself (benches/ls_up_flip.sp, q forced to 0 V and qb to vdd/2 through the extraction's own nets) and equals the figure that separate copies of the two devices gave (5.46 at ss, -20 C, 3.6 V).
+
+## Discharge switch transient stalls on its middle node
+
+The first leakage bench of the discharge switch held out at 12.0 V with pd low, and at ff, 3.6 V and 85 C it read 2.06 uA into out while mid sat at 2.90 V and did not move. No element carried that current away from mid. The kit's pw2dn diode on mid has 0.9 nohm in series, and that conductance hides microamps of error in the current balance of so weak a node in double precision. With the diode behind a series resistor the transient stopped instead with a timestep too small, and a ps2dn in its place did the same.
+
+The p-well to deep n-well junction of the island is now a plain diode with the kit's pw2dn saturation current, emission coefficient, temperature terms, zero-bias capacitance and breakdown, and no series resistance. mid then rises above vdd until that junction carries what the upper device leaks, and the bench settles (4.63 V on mid at ff, with 15.4 pA into out on the schematic).
