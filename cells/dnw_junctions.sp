@@ -35,7 +35,8 @@ CSW4H c4high vss 4f
 * The kit's pw2dn subcircuit stops every transient on mid with a timestep too small, because its
 * 0.9 nohm series resistance on so weak a node swamps the current balance in double precision. The
 * junction is therefore a plain diode with the kit's pw2dn saturation current, emission coefficient,
-* temperature terms, zero-bias capacitance and breakdown, and no series resistance.
+* temperature terms, zero-bias capacitance and breakdown, and no series resistance, as in the kit's own
+* pw2dn_noresistor model, which the corner library does not load.
 .subckt discharge_junctions mid vdd vss
 DPW mid vdd pw2dn_island
 XJDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=355 perim=0
