@@ -13,8 +13,8 @@ Vbypass_vdd bypass_vdd 0 {vdd}
 * clock at vdd levels with the shifter's few-ns edges
 Vclock ck 0 PULSE(0 {vdd} 1u 2n 2n {period/2-2n} {period})
 
-* driver, its outputs through current sensors
-XDUT ck phi1 phi2 vdd 0 nocdrv
+* driver running, pd low, its outputs through current sensors
+XDUT ck 0 phi1 phi2 vdd 0 nocdrv
 Vsense1 phi1 phi1_load 0
 Vsense2 phi2 phi2_load 0
 

@@ -1,25 +1,32 @@
 * Two-phase non-overlap clock driver
 
-.subckt nocdrv ck phi1 phi2 vdd vss
+.subckt nocdrv ck pd phi1 phi2 vdd vss
 
 * clock inversion
 XMP0 ckb ck vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN0 ckb ck vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* phase 1 gate, NOR of ckb and the delayed phi2
-* the feedback gate sits at the rail end of the stack, so the output's swing couples into the
-* fast clock input and not into the weakly driven feedback node
+* phase 1 gate, NOR of ckb, the delayed phi2 and pd
+* the feedback gate sits between the power-down device and the clock input, so the output's swing
+* couples into the fast clock input and not into the weakly driven feedback node
 * l=1 limits crowbar while fb2 falls slowly
-XMP1A x1 fb2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The power-down device is static and sits at the rail end, where w1 stays at vdd in operation.
+* Its 1/0.5 adds about half an l=1 device to the pull-up, which only delays the phase's rise.
+XMP1C w1 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1A x1 fb2 w1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1B a1 ckb x1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN1A a1 ckb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN1B a1 fb2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* holds a1 low in power-down against nothing but leakage, so the smallest device
+XMN1C a1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* phase 2 gate, NOR of ck and the delayed phi1
-XMP2A x2 fb1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* phase 2 gate, NOR of ck, the delayed phi1 and pd, as phase 1
+XMP2C w2 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2A x2 fb1 w2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2B a2 ck x2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2A a2 ck vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN2B a2 fb1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN2C a2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * phase 1 driver, taper of 4
 XMP3 b1 a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
