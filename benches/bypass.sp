@@ -18,7 +18,7 @@ Vhold hold 0 PWL(0 0 {rise1} 0 {rise1+thold} {vdd} {fall1} {vdd} {fall1+thold} 0
 + {rise2} 0 {rise2+thold} {vdd} {fall2} {vdd} {fall2+thold} 0)
 
 * start the core from zero with the sensor's load
-XDUT ck hold out n1 n2 n3 n4 c3mid c4low c4high vdd 0 pump_core
+XDUT ck hold 0 out n1 n2 n3 n4 c3mid c4low c4high vdd 0 pump_core
 xjunctions n1 n2 n3 n4 c3mid c4low c4high 0 dnw_junctions
 Cload out 0 10p
 Iload out 0 10n

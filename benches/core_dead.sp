@@ -9,7 +9,7 @@ Vclock ck 0 PULSE(0 {vdd} 1u 3n 3n {period/2-3n} {period})
 Vhold hold 0 0
 
 * core from zero with the sensor's load
-XDUT ck hold out n1 n2 n3 n4 c3mid c4low c4high vdd 0 pump_core
+XDUT ck hold 0 out n1 n2 n3 n4 c3mid c4low c4high vdd 0 pump_core
 xjunctions n1 n2 n3 n4 c3mid c4low c4high 0 dnw_junctions
 Cload out 0 10p
 Iload out 0 10n

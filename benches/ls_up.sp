@@ -21,7 +21,7 @@ Rhold clock in_hold 3k
 
 * clock shifter into nocdrv's ck input, as in pump_core
 XCLOCK in_clock ck ckb vlogic_clock vdd_clock 0 ls_up
-XCLOCKLOAD ck phi1 phi2 vload 0 nocdrv
+XCLOCKLOAD ck 0 phi1 phi2 vload 0 nocdrv
 Cphi1 phi1 0 1.1p
 Cphi2 phi2 0 2.1p
 

@@ -1,9 +1,11 @@
 * Dickson pump core, four stages with stage-1 bypass
 
-.subckt pump_core ck hold out n1 n2 n3 n4 c3mid c4low c4high vdd vss
+.subckt pump_core ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss
 
 * clocks
-xclock ck phi1 phi2 vdd vss nocdrv
+* phi1s is phi1 gated by the latched hold, so phi1 resting low in power-down holds it low in
+* either state of the latch, and the bypass block needs no power-down input of its own.
+xclock ck pd phi1 phi2 vdd vss nocdrv
 xbypass phi1 hold n1 phi1s switch_gate vdd vss bypass
 
 * transfer diodes D0 to D4

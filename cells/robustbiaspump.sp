@@ -22,8 +22,8 @@ RDRIVE hold_cell hold_in 3k
 xshiftclock clk ck ckb vlogic vdd vss ls_up
 xshifthold hold_in hold holdb vlogic vdd vss ls_up
 
-* pump and its deep n-well junctions
-xcore ck hold out n1 n2 n3 n4 c3mid c4low c4high vdd vss pump_core
+* pump and its deep n-well junctions, power-down held off for now
+xcore ck hold vss out n1 n2 n3 n4 c3mid c4low c4high vdd vss pump_core
 xjunctions n1 n2 n3 n4 c3mid c4low c4high vss dnw_junctions
 
 .ends robustbiaspump

@@ -26,12 +26,12 @@ D0 to D4 are transfer diodes, each the drain-to-body junction of an nfet_g5v0d10
 | Block | File | Ports |
 |---|---|---|
 | ls_up | cells/ls_up.sp, drawn by layout/ls_up.py | in out outb vlogic vdd vss |
-| nocdrv | cells/nocdrv.sp | ck phi1 phi2 vdd vss |
+| nocdrv | cells/nocdrv.sp | ck pd phi1 phi2 vdd vss |
 | bypass | cells/bypass.sp | phi1 hold node1 phi1s gate vdd vss |
 | xfer_diode | cells/xfer_diode.sp | a k |
 | balance | cells/balance.sp | hi lo |
 | stack_two, stack_three | cells/mim_stack.sp | top bottom mid, top bottom low high |
-| pump_core | cells/pump_core.sp, drawn by layout/pump_core.py | ck hold out n1 n2 n3 n4 c3mid c4low c4high vdd vss |
+| pump_core | cells/pump_core.sp, drawn by layout/pump_core.py | ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss |
 | dnw_junctions | cells/dnw_junctions.sp (simulation only) | n1 n2 n3 n4 c3mid c4low c4high vss |
 | robustbiaspump | cells/robustbiaspump.sp | clk rst_n len9 ... len0 out vdd vlogic vss |
 | counter | rtl/counter.sv | clk rst_n len[9:0] hold |
