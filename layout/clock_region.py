@@ -30,7 +30,7 @@ TRACK_PITCH = 0.50
 TRACK_END = 0.20
 VIA_PAD = 0.32
 LOCAL_TRACKS = 6
-GLOBAL_TRACKS = 7
+GLOBAL_TRACKS = 8
 P_ROW_HEIGHT = 4.0
 NWELL_ENCLOSURE = 0.33
 
@@ -48,7 +48,7 @@ PIN_SPACING = 4.0
 HEIGHT = round(max(GLOBAL_BOTTOM + GLOBAL_TRACKS * TRACK_PITCH + 0.5 + PIN, NWELL_TOP + 4.6), 2)
 MARGIN = 5.0
 
-PIN_ORDER = ["ck", "hold", "phi1", "phi2", "phi1s", "gate", "vdd", "vss"]
+PIN_ORDER = ["ck", "hold", "pd", "phi1", "phi2", "phi1s", "gate", "vdd", "vss"]
 
 
 def grid(value):
@@ -312,9 +312,10 @@ def phase_block():
         (("MP4", 4, 0.5, "phi", "b", "vdd"), ("MN4", 2, 0.5, "phi", "b", "vss")),
         (("MP3", 1, 0.5, "b", "a", "vdd"), ("MN3", 0.5, 0.5, "b", "a", "vss")),
         (("MP1B", 1, 1, "a", "clk", "x", True), ("MN1A", 0.42, 1, "a", "clk", "vss", True)),
-        (("MP1A", 1, 1, "x", "fb_in", "vdd", True), ("MN1B", 0.42, 1, "a", "fb_in", "vss")),
+        (("MP1A", 1, 1, "x", "fb_in", "w", True), ("MN1B", 0.42, 1, "a", "fb_in", "vss")),
+        (("MP1C", 1, 0.5, "w", "pd", "vdd", True), ("MN1C", 0.42, 0.5, "a", "pd", "vss")),
         (("MP8", 0.42, 1, "fb_out", "na", "vdd"), ("MN8", 0.42, 1, "fb_out", "na", "vss")),
-    ], ["clk", "fb_in", "phi", "fb_out"])
+    ], ["clk", "fb_in", "phi", "fb_out", "pd"])
 
 
 def inverter_block():
@@ -370,8 +371,8 @@ def draw_clock_region(layout, probes=None):
                       first=(shields[0], "fb2", "fb1", shields[1]))
     for net, column in inverter_ports.items():
         channel.add(net, column, "lo", GLOBAL_BOTTOM)
-    names1 = {"clk": "ckb", "fb_in": "fb2", "phi": "phi1", "fb_out": "fb1"}
-    names2 = {"clk": "ck", "fb_in": "fb1", "phi": "phi2", "fb_out": "fb2"}
+    names1 = {"clk": "ckb", "fb_in": "fb2", "phi": "phi1", "fb_out": "fb1", "pd": "pd"}
+    names2 = {"clk": "ck", "fb_in": "fb1", "phi": "phi2", "fb_out": "fb2", "pd": "pd"}
     for port, column in phase_ports.items():
         channel.add(names1[port], phase1_x + column, "lo", GLOBAL_BOTTOM)
         channel.add(names2[port], phase2_x + phase_width - column, "lo", GLOBAL_BOTTOM)
@@ -386,7 +387,7 @@ def draw_clock_region(layout, probes=None):
     ports = [x for n, x, side, y in channel.terminals]
     wanted = {"ck": inverter_ports["ck"], "phi2": phase2_x + phase_width - phase_ports["phi"],
               "phi1s": bypass_ports["phi1s"], "gate": bypass_ports["gate"]}
-    signals = PIN_ORDER[:6]
+    signals = PIN_ORDER[:7]
     pins = {}
     pin_x = MARGIN
     for net in signals:
@@ -460,7 +461,7 @@ def schematic(root):
     return ("* clock_region, nocdrv and the bypass logic without its switch\n\n"
             + nocdrv + "\n" + bypass + "\n"
             + ".subckt clock_region " + " ".join(PIN_ORDER) + "\n"
-            + "Xnocdrv ck phi1 phi2 vdd vss nocdrv\n"
+            + "Xnocdrv ck pd phi1 phi2 vdd vss nocdrv\n"
             + "Xbypass " + " ".join(ports) + " bypass_logic\n"
             + ".ends clock_region\n")
 

@@ -31,7 +31,7 @@ UPPER_TRACKS = ["n1", "n2", "phi2", "c4low", "c4high", "n4", "phi1", "c3mid", "n
 # one track each between the clock logic and the diode row, lowest first
 LOWER_TRACKS = ["vss", "vdd", "gate"]
 
-PORTS = "ck hold out n1 n2 n3 n4 c3mid c4low c4high vdd vss"
+PORTS = "ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss"
 
 # inner nets that the benches probe, labelled with their schematic names
 PROBED = {"phi1": "phi1", "phi2": "phi2", "phi1s": "phi1s", "gate": "switch_gate"}
@@ -178,7 +178,7 @@ def draw_pump_core(layout):
 
     # label the ports and the probed inner nets in the top cell
     for net in PORTS.split():
-        pads = clock_pins.get(net) if net in ("ck", "hold", "vdd", "vss") else diode_pins.get(net)
+        pads = clock_pins.get(net) if net in ("ck", "hold", "pd", "vdd", "vss") else diode_pins.get(net)
         metal, pad = pads[0]
         label(top, f"{metal}.label", net, pad.center().x, pad.center().y)
     for net, text in PROBED.items():
