@@ -159,3 +159,9 @@ Every figure of the pump bench at tt, with both level shifters drawn, is the sam
 layout/ls_up.py draws ls_up in 11.64 um by 7.405 um (86.2 um2). The vlogic n-well of the input inverter's PMOS stands 2.0 um from the vdd n-well of the pull-ups (nwell.8). The pull-downs share one diffusion as mirror images, and so do the pull-ups. Each pull-up's gate contact sits 0.515 um off the gate centre towards its own drain, because at the centre the gate stubs would have met the pull-down drain stubs whatever the track order. DRC and LVS were clean on the first drawing.
 
 On the extraction each shifter draws 31.3 nA at tt, against 22.6 nA on the schematic with the drawn junction areas. The wiring on q and qb slows the flip, so the pull-up and pull-down fight for longer. The first track order put q beside qb (1.0 fF between them) and gave 32.6 nA; q and qb now run on the outer tracks (0.59 fF). The pull-down to pull-up ratio is now measured on the drawn latch itself (benches/ls_up_flip.sp, q forced to 0 V and qb to vdd/2 through the extraction's own nets) and equals the figure that separate copies of the two devices gave (5.46 at ss, -20 C, 3.6 V).
+
+## Phases resting high in power-down (R18)
+
+Before pump_core had a power-down input, a stopped clock left one phase at vdd: phi2 with ck low, phi1 and phi1s with ck high. Each balance element's p-well sits on its unit's lower plate, so with out discharged the resting phase forward-biases the balance elements of its stack and D3 and D4 in a string to out. The power-down bench (benches/core_down.sp, 100 kohm from out to vss) shows it on the extraction of the core as it was drawn before: at ff, 85 C and 3.6 V the junctions carry up to 0.60 V each and the core draws 12.0 uA from vdd with ck stopped low, and 2.0 uA at ss, -20 C and 3.0 V.
+
+nocdrv now takes pd, which makes each of its two NOR gates a NOR3: a series PMOS at the rail end and a parallel NMOS hold both phase gates low while pd is high. phi1s is phi1 ANDed with the latched hold, so it rests low with phi1 in either state of the bypass latch, and the bypass block is unchanged. With pd high, every phase rests within 5.4 mV of vss and no junction sees more than 11.6 mV of forward bias at ff (`signoff sim signoff/robustbiaspump.toml core_down --corner ff_85C_3v6 --samples 0`). The core then draws 1.5 nA with ck stopped either way. If ck keeps running, the core's clock inverter still switches and the core draws 23.6 nA at ff, so the 10 nA power-down budget relies on the counter stopping the pump clock.
