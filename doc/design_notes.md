@@ -165,3 +165,9 @@ On the extraction each shifter draws 31.3 nA at tt, against 22.6 nA on the schem
 The first leakage bench of the discharge switch held out at 12.0 V with pd low, and at ff, 3.6 V and 85 C it read 2.06 uA into out while mid sat at 2.90 V and did not move. No element carried that current away from mid. The kit's pw2dn diode on mid has 0.9 nohm in series, and that conductance hides microamps of error in the current balance of so weak a node in double precision. With the diode behind a series resistor the transient stopped instead with a timestep too small, and a ps2dn in its place did the same.
 
 The p-well to deep n-well junction of the island is now a plain diode with the kit's pw2dn saturation current, emission coefficient, temperature terms, zero-bias capacitance and breakdown, and no series resistance. mid then rises above vdd until that junction carries what the upper device leaks, and the bench settles (4.63 V on mid at ff, with 15.4 pA into out on the schematic).
+
+## Phases resting high in power-down (R18)
+
+Before pump_core had a power-down input, a stopped clock left one phase at vdd: phi2 with ck low, phi1 and phi1s with ck high. Each balance element's p-well sits on its unit's lower plate, so with out discharged the resting phase forward-biases the balance elements of its stack and D3 and D4 in a string to out. The power-down bench (benches/core_down.sp, 100 kohm from out to vss) shows it on the extraction of the core as it was drawn before: at ff, 85 C and 3.6 V the junctions carry up to 0.60 V each and the core draws 12.0 uA from vdd with ck stopped low, and 2.0 uA at ss, -20 C and 3.0 V.
+
+nocdrv now takes pd, which makes each of its two NOR gates a NOR3: a series PMOS at the rail end and a parallel NMOS hold both phase gates low while pd is high. phi1s is phi1 ANDed with the latched hold, so it rests low with phi1 in either state of the bypass latch, and the bypass block is unchanged. With pd high, every phase rests within 5.4 mV of vss and no junction sees more than 11.6 mV of forward bias at ff (`signoff sim signoff/robustbiaspump.toml core_down --corner ff_85C_3v6 --samples 0`). The core then draws 1.5 nA with ck stopped either way. If ck keeps running, the core's clock inverter still switches and the core draws 23.6 nA at ff, so the 10 nA power-down budget relies on the counter stopping the pump clock.
