@@ -8,6 +8,10 @@
 // In steady state, with a_k = C/(C + Cs_k) and D0's drop kept apart:
 //   boost = (a1 + a2 + a3 + a4) Vp - 4 Io/(f(C + Cs)) - VD0 - 4 VD
 //   hold  = (a2 + a3 + a4) Vp - 3 Io/(f(C + Cs)) - 4 VD
+// With en low every phase rests low and the discharge switch sinks
+//   i = ISINK                 above VKNEE (lower device saturated)
+//   i = ISINK vout / VKNEE    below it (both devices in triode)
+// from the output, which the chain follows down through its forward-biased diodes.
 
 module pump #(
     parameter real A1     = 0.94,
@@ -20,15 +24,19 @@ module pump #(
     parameter real VP     = 3.3,
     parameter real CL     = 10e-12,
     parameter real IO     = 10e-9,
-    parameter real PERIOD = 5e-6
+    parameter real PERIOD = 5e-6,
+    parameter real ISINK  = 10e-6,
+    parameter real VKNEE  = 0.5
 ) (
     input  logic clk,
     input  logic hold,
+    input  logic en,
     output real  vout
 );
 
     localparam real TOLERANCE = 1e-9;
     localparam int  MAX_SWEEPS = 100000;
+    localparam real STEP_NS = 5.0;
 
     // Working copies of the parameters. A testbench can overwrite them at
     // time 0, so that one build runs every case.
@@ -40,6 +48,11 @@ module pump #(
     real cl      = CL;
     real io      = IO;
     real period  = PERIOD;
+    real isink   = ISINK;
+    real vknee   = VKNEE;
+
+    // Phases running, as en last stood
+    bit running = 1'b1;
 
     // Node voltages: 0 is vss, 1 to 4 the pump nodes, 5 the output
     real v [0:5] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
@@ -62,7 +75,7 @@ module pump #(
     // a string from the clock into the node, so node 3 stays within two drops of Vp and node 4
     // within three. This matters during start-up only.
     function automatic real string_floor(int node);
-        bit clock_high = (node % 2 == 1) == clk;
+        bit clock_high = running && ((node % 2 == 1) == clk);
         if (!clock_high || node < 3) return -1.0e30;
         return vp - (node - 1) * vd;
     endfunction
@@ -117,13 +130,46 @@ module pump #(
     // The load is taken as one step of Io T/2 at every edge, for the half period
     // just ended.
     always @(posedge clk or negedge clk) begin
-        if (!$isunknown(clk)) begin
+        if (!$isunknown(clk) && running) begin
             v[5] -= io * period / 2.0 / cl;
 
             for (int node = 1; node <= 4; node++)
                 if (!ideal(node))
                     v[node] += ((node % 2 == 1) == clk ? 1.0 : -1.0) * a[node] * vp;
 
+            settle();
+            vout = v[5];
+        end
+    end
+
+    // Move every node on a phase that is high by one swing, down as power-down rests the
+    // phases low, up as they resume
+    task automatic step_phases(real direction);
+        for (int node = 1; node <= 4; node++)
+            if (!ideal(node) && ((node % 2 == 1) == clk))
+                v[node] += direction * a[node] * vp;
+    endtask
+
+    // Follow en: the phases rest low while it is low and resume from where the clock stands
+    always @(en) begin
+        if (en === 1'b1 && !running) begin
+            running = 1'b1;
+            step_phases(1.0);
+        end else if (en !== 1'b1 && running) begin
+            running = 1'b0;
+            step_phases(-1.0);
+        end
+        settle();
+        vout = v[5];
+    end
+
+    // Drain the output through the switch in steps of STEP_NS while the phases rest
+    always begin
+        wait (!running);
+        #(STEP_NS);
+        if (!running) begin
+            if (v[5] > vknee) v[5] -= (isink + io) * STEP_NS * 1e-9 / cl;
+            else              v[5] = v[5] * $exp(-STEP_NS * 1e-9 * isink / (cl * vknee)) - io * STEP_NS * 1e-9 / cl;
             settle();
             vout = v[5];
         end

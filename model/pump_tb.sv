@@ -9,17 +9,29 @@ module pump_tb;
 
     logic clk = 0;
     logic hold = 0;
+    logic en = 1;
     real  vout;
 
     int    periods = 1000;
     int    len = -1;
+    int    off = -1;
+    int    on = -1;
+    int    restart = 0;
+    real   vout0 = 0.0;
+    real   off_time = -1.0;
+    real   discharge_ns = -1.0;
     int    stop;
     string csv_name;
     int    csv = 0;
     real   boost_sum = 0.0;
     int    boost_samples = 0;
 
-    pump dut (.clk, .hold, .vout);
+    pump dut (.clk, .hold, .en, .vout);
+
+    // Time from en falling until vout is below 0.1 V
+    always @(vout)
+        if (en === 1'b0 && off_time >= 0.0 && discharge_ns < 0.0 && vout < 0.1)
+            discharge_ns = $realtime - off_time;
 
     // Read one number from a plusarg, and stop on anything that is not a number
     function automatic real real_arg(string name, real default_value);
@@ -62,6 +74,11 @@ module pump_tb;
         dut.vp = real_arg("vp", dut.vp);
         dut.cl = real_arg("cl", dut.cl);
         dut.io = real_arg("io", dut.io);
+        dut.isink = real_arg("isink", dut.isink);
+        dut.vknee = real_arg("vknee", dut.vknee);
+        vout0 = real_arg("vout0", vout0);
+        off = int_arg("off", off);
+        on = int_arg("on", on);
         periods = int_arg("periods", periods);
         len = int_arg("len", len);
         dut.period = PERIOD_NS * 1e-9;
@@ -71,6 +88,8 @@ module pump_tb;
             if (!(dut.a[node] > 0.0 && dut.a[node] <= 1.0))
                 $fatal(1, "pump_tb: a%0d = %g is outside 0 to 1", node, dut.a[node]);
         if (!(dut.c > 0.0 && dut.cl > 0.0)) $fatal(1, "pump_tb: c and cl must be positive");
+        if (!(dut.isink > 0.0 && dut.vknee > 0.0)) $fatal(1, "pump_tb: isink and vknee must be positive");
+        if (on >= 0 && !(off >= 0 && on > off)) $fatal(1, "pump_tb: on = %0d needs an earlier off", on);
         if (periods < 1) $fatal(1, "pump_tb: periods = %0d must be at least 1", periods);
 
         // Echo every value in use
@@ -81,8 +100,13 @@ module pump_tb;
         $display("vp = %.9g", dut.vp);
         $display("cl = %.9g", dut.cl);
         $display("io = %.9g", dut.io);
+        $display("isink = %.9g", dut.isink);
+        $display("vknee = %.9g", dut.vknee);
         $display("periods = %0d", periods);
         $display("len = %0d", len);
+        $display("off = %0d", off);
+        $display("on = %0d", on);
+        $display("vout0 = %.9g", vout0);
 
         if ($value$plusargs("csv=%s", csv_name)) begin
             csv = $fopen(csv_name, "w");
@@ -90,17 +114,30 @@ module pump_tb;
             $fdisplay(csv, "time_s,vout_v");
         end
 
-        // End the boost window where hold rises, or at the end of the run
+        // End the boost window where hold rises, en falls, or at the end of the run
         stop = (len > 0 && len < periods) ? len : periods;
+        if (off >= 0 && off < stop) stop = off;
         hold = (len == 0);
+        dut.v[5] = vout0;
+        dut.vout = vout0;
 
-        // Run with hold rising on the len-th falling edge, as the counter does
+        // Run with hold rising on the len-th falling edge after the start or the restart, as
+        // the counter does, and the counter held in reset while en is low
         for (int period = 0; period < periods; period++) begin
+            if (period == off) begin
+                en = 0;
+                hold = (len == 0);
+                off_time = $realtime;
+            end
+            if (period == on) begin
+                en = 1;
+                restart = on;
+            end
             #(PERIOD_NS / 4.0) sample(period);
             #(PERIOD_NS / 4.0) clk = 1;
             #(PERIOD_NS / 4.0) sample(period);
             #(PERIOD_NS / 4.0);
-            if (period + 1 == len) hold = 1;
+            if (en && period + 1 - restart == len) hold = 1;
             clk = 0;
         end
         #(PERIOD_NS / 4.0);
@@ -109,6 +146,7 @@ module pump_tb;
         if (csv) $fclose(csv);
         if (boost_samples) $display("boost_v = %.9g", boost_sum / boost_samples);
         $display("end_v = %.9g", vout);
+        if (off >= 0 && discharge_ns >= 0.0) $display("discharge_us = %.9g", discharge_ns * 1e-3);
         $finish(0);
     end
 

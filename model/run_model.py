@@ -10,8 +10,8 @@ from measure.values import read_values
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "pump.sv"
 TESTBENCH = ROOT / "model" / "pump_tb.sv"
-PARAMETERS = ("a1", "a2", "a3", "a4", "c", "vd0", "vd", "vp", "cl", "io")
-SETTINGS = ("periods", "len")
+PARAMETERS = ("a1", "a2", "a3", "a4", "c", "vd0", "vd", "vp", "cl", "io", "isink", "vknee")
+SETTINGS = ("periods", "len", "off", "on", "vout0")
 PERIOD = 5e-6
 WORDING = {
     "unparsed": "unparsed line from the model: {line!r}",
@@ -57,11 +57,13 @@ def parse(text, expected):
     return read_values(text, expected, strict=True, wording=WORDING, error=ModelError)
 
 
-def run(program, parameters, periods, length=-1, csv=None):
+def run(program, parameters, periods, length=-1, csv=None, off=-1, on=-1, vout0=0.0):
     """Run the built model for periods clock periods, hold rising after length of them.
 
-    length 0 holds from the start and a negative length never holds. Returns the
-    figures, with boost_v left out when length is 0.
+    length 0 holds from the start and a negative length never holds. en falls at the
+    start of period off and rises at the start of period on (negative: never), and the
+    output starts at vout0. Returns the figures, with boost_v left out when length is 0
+    and discharge_us, the time from en falling to vout below 0.1 V, when en falls.
     """
     unknown = set(parameters) - set(PARAMETERS)
     if unknown:
@@ -69,7 +71,7 @@ def run(program, parameters, periods, length=-1, csv=None):
     if not Path(program).is_file():
         raise ModelError(f"model program {program} does not exist")
 
-    settings = {"periods": periods, "len": length}
+    settings = {"periods": periods, "len": length, "off": off, "on": on, "vout0": vout0}
     command = ["vvp", "-n", str(program)]
     command += [plusarg(name, value) for name, value in parameters.items()]
     command += [plusarg(name, value) for name, value in settings.items()]
@@ -81,8 +83,10 @@ def run(program, parameters, periods, length=-1, csv=None):
 
     # check the echo against every value sent
     expected = list(PARAMETERS) + list(SETTINGS) + ["end_v"]
-    if length != 0:
+    if length != 0 and off != 0:
         expected.append("boost_v")
+    if off >= 0:
+        expected.append("discharge_us")
     figures = parse(result.stdout, expected)
     for name, value in {**parameters, **settings}.items():
         if not math.isclose(figures[name], float(value), rel_tol=1e-6, abs_tol=1e-30):
@@ -132,6 +136,14 @@ def settle_periods(time, vout, final, start, fraction=0.9):
 def boost_formula(a, vp, c, io, vd0, vd, frequency=1 / PERIOD):
     """Dickson's boost level, four stages, with a separate first drop."""
     return sum(a) * vp - sum(io / (frequency * c / ratio) for ratio in a) - vd0 - 4 * vd
+
+
+def discharge_time(vout, cl, isink, vknee, level=0.1):
+    """Time for the switch alone to take a load cl from vout to level, without the chain or the load current."""
+    tail = cl * vknee / isink
+    if vout <= vknee:
+        return tail * math.log(vout / level)
+    return cl * (vout - vknee) / isink + tail * math.log(vknee / level)
 
 
 def hold_formula(a, vp, c, io, vd, frequency=1 / PERIOD):

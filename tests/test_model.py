@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from model.params import ParamsError, command_line, find_run_log, read_params
-from model.run_model import PERIOD, ModelError, boost_formula, build, hold_formula, parse, run, settle_periods
+from model.run_model import (PERIOD, ModelError, boost_formula, build, discharge_time, hold_formula, parse, run,
+                             settle_periods)
 
 PERIODS = 3000
 TOLERANCE = 5e-3
@@ -81,6 +82,56 @@ def test_balance_string_leaves_the_steady_level(program):
     # In steady boost node 3 and node 4 lie far above the strings' floors.
     parameters = ideal(0.9, vd=0.6)
     assert run(program, parameters, PERIODS)["boost_v"] == pytest.approx(expected(parameters)[0], abs=TOLERANCE)
+
+
+# Power-down: the switch alone, then the chain behind it
+
+@pytest.mark.parametrize("vout0, isink", [(12.0, 10e-6), (12.0, 5e-6), (0.4, 10e-6)])
+def test_discharge_known_answer(program, vout0, isink):
+    # with the chain at 0 V every transfer diode is off, so only the load capacitance drains
+    parameters = ideal(1.0, io=0.0, isink=isink, vknee=0.5)
+    figures = run(program, parameters, 100, length=-1, off=0, vout0=vout0)
+    answer = discharge_time(vout0, parameters["cl"], isink, 0.5) * 1e6
+    assert figures["discharge_us"] == pytest.approx(answer, rel=0.01)
+
+
+def test_discharge_time_known_values():
+    # 10 pF from 12 V at 10 uA: 1.15 us per volt down to the knee, then 0.5 us ln 5
+    assert discharge_time(12.0, 10e-12, 10e-6, 0.5) == pytest.approx(11.5e-6 + 0.5e-6 * np.log(5.0), rel=1e-9)
+    assert discharge_time(0.3, 10e-12, 10e-6, 0.5) == pytest.approx(0.5e-6 * np.log(3.0), rel=1e-9)
+
+
+def test_discharge_drains_the_chain_too(program):
+    # the nodes follow the output down through their diodes, so a boosted chain takes longer
+    parameters = ideal(1.0, isink=10e-6, vknee=0.5)
+    figures = run(program, parameters, 600, length=-1, off=400)
+    alone = discharge_time(figures["boost_v"], parameters["cl"], 10e-6, 0.5) * 1e6
+    assert figures["discharge_us"] > 1.05 * alone
+    assert abs(figures["end_v"]) < 0.01
+
+
+def test_clock_edges_do_not_pump_in_power_down(program, tmp_path):
+    parameters = ideal(1.0, isink=10e-6, vknee=0.5)
+    path = tmp_path / "vout.csv"
+    run(program, parameters, 300, length=-1, off=100, csv=path)
+    vout = [float(line.split(",")[1]) for line in path.read_text().splitlines()[1:]]
+    after = vout[2 * 110:]
+    assert max(after) < 0.1
+    assert all(later <= earlier + 1e-12 for earlier, later in zip(vout[2 * 100:], vout[2 * 100 + 1:]))
+
+
+def test_restart_pumps_again_and_counts_len_from_it(program):
+    parameters = ideal(0.9)
+    restarted = run(program, parameters, 3000, length=1000, off=200, on=240)
+    boost, hold = expected(parameters)
+    assert restarted["end_v"] == pytest.approx(hold, abs=TOLERANCE)
+    late = run(program, parameters, 1239, length=1000, off=200, on=240)
+    assert late["end_v"] > hold + 1.0
+
+
+def test_on_without_off_is_refused(program):
+    with pytest.raises(ModelError, match="stopped with code"):
+        run(program, ideal(1.0), 10, on=5)
 
 
 def test_csv(program, tmp_path):
