@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/counter_cosim.so
 COSIM_TOP := counter_cosim
 COSIM_SRC := rtl/$(COSIM_TOP).sv rtl/counter.sv
 
-.PHONY: all cosim gds layout-png crossings flow sim stopped test signoff clean python-deps model-bench model-fall model-sweep budget datasheet-plots
+.PHONY: all cosim cosim-order gds layout-png crossings flow sim stopped test signoff clean python-deps model-bench model-fall model-sweep budget datasheet-plots
 
 all: cosim gds
 
@@ -24,6 +24,12 @@ $(COSIM_LIB): $(COSIM_SRC)
 	cd $(COSIM_DIR) && ngspice -- vlnggen -j 2 --x-initial 0 --top-module $(COSIM_TOP) \
 		$(COSIM_TOP).v $(abspath rtl/counter.sv)
 	test -f $@
+
+# d_cosim pin order of the built library, which must print no failures
+cosim-order: $(COSIM_LIB)
+	ngspice -b tb/cosim_order.sp > $(COSIM_DIR)/cosim_order.log 2>&1 || { cat $(COSIM_DIR)/cosim_order.log; exit 1; }
+	grep "^cosim_order_failures" $(COSIM_DIR)/cosim_order.log
+	grep -q "^cosim_order_failures = 0$$" $(COSIM_DIR)/cosim_order.log
 
 # pump_core and ls_up layouts from their klayout.db scripts
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
