@@ -33,7 +33,8 @@ VLEN2 len2 0 {vlogic*(floor(len/4)-2*floor(len/8))}
 VLEN1 len1 0 {vlogic*(floor(len/2)-2*floor(len/4))}
 VLEN0 len0 0 {vlogic*(floor(len/1)-2*floor(len/2))}
 
-xdut clk rst_n len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic 0 robustbiaspump
+* en tied high, the pump always enabled
+xdut clk rst_n vlogic len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic 0 robustbiaspump
 
 * sensor load
 CLOAD out 0 10p
@@ -50,10 +51,12 @@ set filetype=binary
 * post script stops on any device terminal that the raw file misses. A reset drops the list, so
 * each run saves it again.
 set saved = ( clk rst_n out vdd vlogic i(vdd) )
-set saved = ( $saved xdut.ck xdut.ckb xdut.hold xdut.holdb xdut.hold_in )
+set saved = ( $saved xdut.ck xdut.ckb xdut.hold xdut.holdb xdut.pd xdut.pdb xdut.dmid )
+set saved = ( $saved xdut.clock_in xdut.hold_in xdut.discharge_in )
 set saved = ( $saved xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.c3mid xdut.c4low xdut.c4high )
 set saved = ( $saved xdut.xshiftclock.inb xdut.xshiftclock.q xdut.xshiftclock.qb )
 set saved = ( $saved xdut.xshifthold.inb xdut.xshifthold.q xdut.xshifthold.qb )
+set saved = ( $saved xdut.xshiftdown.inb xdut.xshiftdown.q xdut.xshiftdown.qb )
 set saved = ( $saved xdut.xcore.phi1 xdut.xcore.phi2 xdut.xcore.phi1s xdut.xcore.switch_gate )
 set saved = ( $saved xdut.xcore.xbypass_phi1b xdut.xcore.xbypass_held xdut.xcore.xbypass_holdb )
 set saved = ( $saved xdut.xcore.xbypass_phi1sb xdut.xcore.xbypass_x5 xdut.xcore.xbypass_y1 )
@@ -64,11 +67,11 @@ set saved = ( $saved xdut.xcore.xbypass.y2 xdut.xcore.xbypass.y3 xdut.xcore.xbyp
 set saved = ( $saved xdut.xcore.xclock_ckb xdut.xcore.xclock_a1 xdut.xcore.xclock_a2 )
 set saved = ( $saved xdut.xcore.xclock_b1 xdut.xcore.xclock_b2 xdut.xcore.xclock_fb1 xdut.xcore.xclock_fb2 )
 set saved = ( $saved xdut.xcore.xclock_na1 xdut.xcore.xclock_na2 xdut.xcore.xclock_p7 xdut.xcore.xclock_p9 )
-set saved = ( $saved xdut.xcore.xclock_x1 xdut.xcore.xclock_x2 )
+set saved = ( $saved xdut.xcore.xclock_x1 xdut.xcore.xclock_x2 xdut.xcore.xclock_w1 xdut.xcore.xclock_w2 )
 set saved = ( $saved xdut.xcore.xclock.ckb xdut.xcore.xclock.a1 xdut.xcore.xclock.a2 )
 set saved = ( $saved xdut.xcore.xclock.b1 xdut.xcore.xclock.b2 xdut.xcore.xclock.fb1 xdut.xcore.xclock.fb2 )
 set saved = ( $saved xdut.xcore.xclock.na1 xdut.xcore.xclock.na2 xdut.xcore.xclock.p7 xdut.xcore.xclock.p9 )
-set saved = ( $saved xdut.xcore.xclock.x1 xdut.xcore.xclock.x2 )
+set saved = ( $saved xdut.xcore.xclock.x1 xdut.xcore.xclock.x2 xdut.xcore.xclock.w1 xdut.xcore.xclock.w2 )
 set saved = ( $saved @d.xdut.xjunctions.xj1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] )
 
 * hold run first: the d_cosim shim keeps its last reported output across a reset, so a

@@ -30,7 +30,8 @@ VLEN2 len2 0 {vlogic}
 VLEN1 len1 0 {vlogic}
 VLEN0 len0 0 {vlogic}
 
-xdut clk rst_n len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic 0 robustbiaspump
+* en tied high, the pump always enabled
+xdut clk rst_n vlogic len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic 0 robustbiaspump
 
 * sensor load
 CLOAD out 0 10p

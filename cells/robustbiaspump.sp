@@ -2,28 +2,36 @@
 
 .include dnw_junctions.sp
 
-.subckt robustbiaspump clk rst_n len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic vss
+.subckt robustbiaspump clk rst_n en len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic vss
 
 * counter inputs from the 1.8 V pins
-ain [clk rst_n len9 len8 len7 len6 len5 len4 len3 len2 len1 len0]
-+ [dclk drst_n dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0] counter_in
+ain [clk rst_n en len9 len8 len7 len6 len5 len4 len3 len2 len1 len0]
++ [dclk drst_n den dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0] counter_in
 .model counter_in adc_bridge in_low={0.5*vlogic} in_high={0.5*vlogic}
 
-* boost-duration counter, rtl/counter.sv built by Verilator
-acount [dclk drst_n dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0] [dhold] counter_model
+* boost-duration counter with the pump clock gate, rtl/counter.sv built by Verilator
+acount [dclk drst_n den dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0]
++ [dhold dclock ddischarge] counter_model
 .model counter_model d_cosim simulation="$ROOT/build/cosim/counter_cosim.so"
 
-* counter output through its driving cell's output resistance
-aout [dhold] [hold_cell] counter_out
+* counter outputs, each through its driving cell's output resistance
+aout [dhold dclock ddischarge] [hold_cell clock_cell discharge_cell] counter_out
 .model counter_out dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
 RDRIVE hold_cell hold_in 3k
+RCLOCK clock_cell clock_in 3k
+RDOWN discharge_cell discharge_in 3k
 
 * level shifters
-xshiftclock clk ck ckb vlogic vdd vss ls_up
+xshiftclock clock_in ck ckb vlogic vdd vss ls_up
 xshifthold hold_in hold holdb vlogic vdd vss ls_up
+xshiftdown discharge_in pd pdb vlogic vdd vss ls_up
 
-* pump and its deep n-well junctions, power-down held off for now
-xcore ck hold vss out n1 n2 n3 n4 c3mid c4low c4high vdd vss pump_core
+* pump and its deep n-well junctions
+xcore ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss pump_core
 xjunctions n1 n2 n3 n4 c3mid c4low c4high vss dnw_junctions
+
+* output discharge switch and its island's junctions
+xdischarge out dmid pd vdd vss discharge
+xdischarge_junctions dmid vdd vss discharge_junctions
 
 .ends robustbiaspump
