@@ -93,6 +93,8 @@ budget: gds
 datasheet-plots: python-deps cosim gds
 	signoff sim $(CONFIG) pump --corner tt_27C_3v3 --samples 0 --out build/datasheet/pump
 	python3 -m measure.plot_output build/datasheet/pump doc/pump_output.png
+	signoff sim $(CONFIG) powerdown --corner tt_27C_3v3 --samples 0 --out build/datasheet/powerdown
+	python3 -m measure.plot_powerdown build/datasheet/powerdown doc/powerdown_output.png
 	$(MAKE) model-sweep CORNER=tt_27C_3v3
 	cp build/model/sweep_tt_27C_3v3.png doc/model_sweep.png
 
