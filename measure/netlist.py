@@ -13,6 +13,10 @@ KIT_TERMINALS = (
     ("sky130_fd_pr__diode_", ("a", "c")),
     ("sky130_fd_pr__model__parasitic__diode_", ("a", "c")),
 )
+
+# The discharge island's p-well junction is the kit's pw2dn without its series resistance, as a
+# .model of the simulation-only include, and is rated as the kit's pw2dn.
+JUNCTION_MODELS = {"pw2dn_island": ("a", "c")}
 GROUND = ("0", "gnd")
 TOKEN = re.compile(r"""(?:[^\s{'"]+|\{[^}]*\}|'[^']*'|"[^"]*")+""")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*")
@@ -61,6 +65,8 @@ class IdealElement:
 
 
 def kit_terminals(model):
+    if model in JUNCTION_MODELS:
+        return JUNCTION_MODELS[model]
     for prefix, terminals in KIT_TERMINALS:
         if model.startswith(prefix):
             return terminals

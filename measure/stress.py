@@ -19,6 +19,7 @@ RATINGS = (
      "SKY130 device details, MiM capacitor"),
     (("sky130_fd_pr__model__parasitic__diode_ps2dn",), ("a-c",), 16.3,
      "kit diode_ps2dn breakdown, lowest corner"),
+    (("pw2dn_island",), ("a-c",), 16.38, "kit diode_pw2dn breakdown, for its resistor-free copy"),
     (LV_FETS, FET_PAIRS, 1.95, "SKY130 device details, 1.8 V FETs"),
 )
 

@@ -43,6 +43,13 @@ def test_pump_devices(cases):
     ]
 
 
+def test_island_junction_is_rated(cases, tmp_path):
+    files = copy_case(cases, tmp_path, "Cwire out vss 5f", "Dpw out vss pw2dn_island")
+    devices, _ = kit_devices(read_netlist(files), "robustbiaspump")
+    found = {device.name: (device.model, device.terminals) for device in devices}
+    assert found["xdut.xcore.dpw"] == ("pw2dn_island", {"a": "vout", "c": "0"})
+
+
 def test_last_vdd_wins(cases):
     params = read_params(cases / "pump_run" / "run.sp")
     assert param_value(params, "vdd") == 3.6
@@ -68,6 +75,7 @@ def test_param_errors():
     ("XM1 out in vss vss", "XM1 out in vss", "xm1 has 3 nodes, sky130_fd_pr__nfet_01v8 has 4 terminals"),
     ("xd1 n1 out xfer_diode", "xd1 n1 xfer_diode", "xd1 has 1 nodes, xfer_diode has 2 ports"),
     ("Cwire out vss 5f", "Dwire out vss ideal", "dwire is not a kit device"),
+    ("Cwire out vss 5f", "Dwire out vss pw2dn", "dwire is not a kit device"),
     ("xdut vdd 0 vout en robustbiaspump", "* xdut", "no instance of robustbiaspump"),
     (".ends\n\n.subckt xfer", "\n.subckt xfer", r"cells\.spice:22: subcircuit nocdrv has no \.ends"),
     ("Xls EN", ".include extra.sp\nXls EN", "includes extra.sp, which is not among the files read"),

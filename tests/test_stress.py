@@ -7,7 +7,8 @@ import pytest
 
 from measure.netlist import KitDevice, kit_terminals
 from measure.rawfile import read_raw
-from measure.stress import RATINGS, StressError, rating_lines, stress_in_run, worst_stresses, worst_touching
+from measure.stress import (RATINGS, StressError, rating_lines, ratings_for, stress_in_run, worst_stresses,
+                            worst_touching)
 
 HV_NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -76,6 +77,10 @@ def test_table_covers_every_pair():
         rated = sorted(tuple(sorted(pair.split("-"))) for row in RATINGS if model in row[0] for pair in row[1])
         wanted = sorted(tuple(sorted(pair)) for pair in itertools.combinations(terminals, 2))
         assert rated == wanted, model
+
+
+def test_island_junction_rating():
+    assert ratings_for("pw2dn_island") == [(("a-c",), 16.38, "kit diode_pw2dn breakdown, for its resistor-free copy")]
 
 
 def test_rating_lines():
