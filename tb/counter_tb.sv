@@ -67,7 +67,10 @@ module counter_tb;
     bit         clock_running = 1'b1;
 
     int      failures = 0;
+    int      en_failures = 0;
+    int      runt_pulses = 0;
     int      cases = 0;
+    bit      en_cases = 1'b0;
     string   case_name = "power-up, len 0, en low";
 
     int      rises = 0;
@@ -121,9 +124,11 @@ module counter_tb;
         return $sformatf("%0.2f T", offset / PERIOD);
     endfunction
 
+    // Failures in the power-down cases are counted apart as well
     function automatic void fail(string what);
         failures++;
-        $display("FAIL %s, at %0.3f us: %s", case_name, $realtime / 1000.0, what);
+        if (en_cases) en_failures++;
+        $display("FAIL %s%s, at %0.3f us: %s", en_cases ? "en case " : "", case_name, $realtime / 1000.0, what);
     endfunction
 
     function automatic bit same_time(realtime first, realtime second);
@@ -196,8 +201,12 @@ module counter_tb;
             fail("pump_clk rose without a rising clk edge");
         if (level === 1'b0 && !same_time(clk_fall_time, edge_time))
             fail("pump_clk fell without a falling clk edge");
-        if (width < PERIOD / 2 - TIME_TOLERANCE)
+        if (width < PERIOD / 2 - TIME_TOLERANCE) begin
+            runt_pulses++;
+            $display("RUNT pump_clk %s pulse of %0.3f ns at %0.3f us", level ? "low" : "high", width,
+                     $realtime / 1000.0);
             fail($sformatf("pump_clk %s pulse of %0.3f ns", level ? "low" : "high", width));
+        end
     endtask
 
     // Gated clock pulse widths
@@ -607,6 +616,7 @@ module counter_tb;
         if (cases != 2 * PHASES * LENGTH_COUNT)
             $fatal(1, "ran %0d cases of %0d with en high", cases, 2 * PHASES * LENGTH_COUNT);
         cases = 0;
+        en_cases = 1'b1;
 
         // en rising with rst_n long high
         foreach (en_lengths[index]) begin
@@ -638,6 +648,8 @@ module counter_tb;
         if (cases != POWER_DOWN_CASES)
             $fatal(1, "ran %0d power-down cases of %0d", cases, POWER_DOWN_CASES);
         $display("failures = %0d", failures);
+        $display("en_failures = %0d", en_failures);
+        $display("runt_pulses = %0d", runt_pulses);
         $finish;
     end
 

@@ -30,10 +30,16 @@ class Bench:
     sources: tuple
     figure: str
     marker: str
+    extra: tuple = ()
+
+    def figures(self):
+        """(name, marker) of every figure that the bench prints, the main one first."""
+        return ((self.figure, self.marker),) + tuple(self.extra)
 
 
 BENCHES = (
-    Bench("counter_tb", ("tb/counter_tb.sv", "rtl/counter.sv", "model/pump.sv"), "failures", "FAIL"),
+    Bench("counter_tb", ("tb/counter_tb.sv", "rtl/counter.sv", "model/pump.sv"), "failures", "FAIL",
+          (("en_failures", "FAIL en case"), ("runt_pulses", "RUNT"))),
     Bench("counter_reset_tb", ("tb/counter_reset_tb.sv", "rtl/counter.sv"), "unknown_outputs", "UNKNOWN"),
 )
 
@@ -77,7 +83,7 @@ def run_tool(command, folder, what):
 
 
 def run_bench(bench, folder, root=ROOT):
-    """Compile and run one bench in folder, echo its output and return its figure."""
+    """Compile and run one bench in folder, echo its output and return its figures by name."""
     sources = [Path(root) / source for source in bench.sources]
     missing = [str(source) for source in sources if not source.is_file()]
     if missing:
@@ -90,14 +96,15 @@ def run_bench(bench, folder, root=ROOT):
                         folder, f"{bench.top} compile")
     sys.stdout.write(compiled.stdout + compiled.stderr)
 
-    # Run, echoing all but the figure line
+    # Run, echoing all but the figure lines
     print(f"running {bench.top}", flush=True)
     result = run_tool(["vvp", "-n", str(image)], folder, f"{bench.top} run")
     output = result.stdout + result.stderr
+    names = [name for name, _ in bench.figures()]
     for line in output.splitlines():
-        if not is_figure_line(line, bench.figure):
+        if not any(is_figure_line(line, name) for name in names):
             print(line)
-    return read_figure(output, bench.figure, bench.marker)
+    return {name: read_figure(output, name, marker) for name, marker in bench.figures()}
 
 
 def main(benches=BENCHES, root=ROOT):
@@ -106,7 +113,7 @@ def main(benches=BENCHES, root=ROOT):
     figures = {}
     try:
         for bench in benches:
-            figures[bench.figure] = run_bench(bench, folder, root)
+            figures.update(run_bench(bench, folder, root))
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -37,11 +37,28 @@ endmodule
 """
 
 
-def write_bench(folder, top, text):
+POWER_DOWN = """module power_down;
+    initial begin
+        $display("FAIL len 3, at 1.000 us: hold rose early");
+        $display("FAIL en case len 5, at 2.000 us: discharge did not rise at once with en");
+        $display("RUNT pump_clk high pulse of 1.000 ns at 2.000 us");
+        $display("FAIL en case len 5, at 2.000 us: pump_clk high pulse of 1.000 ns");
+        $display("failures = 3");
+        $display("en_failures = 2");
+        $display("runt_pulses = 1");
+        $finish;
+    end
+endmodule
+"""
+
+POWER_DOWN_FIGURES = (("en_failures", "FAIL en case"), ("runt_pulses", "RUNT"))
+
+
+def write_bench(folder, top, text, extra=()):
     # place one bench source under folder/tb
     (folder / "tb").mkdir(exist_ok=True)
     (folder / "tb" / f"{top}.sv").write_text(text)
-    return Bench(top, (f"tb/{top}.sv",), "failures", "FAIL")
+    return Bench(top, (f"tb/{top}.sv",), "failures", "FAIL", extra)
 
 
 def test_figure_read():
@@ -90,12 +107,12 @@ def test_count_without_reports_raises():
 
 def test_passing_bench(tmp_path):
     bench = write_bench(tmp_path, "passing", PASSING)
-    assert run_bench(bench, tmp_path, tmp_path) == 0
+    assert run_bench(bench, tmp_path, tmp_path) == {"failures": 0}
 
 
 def test_failing_bench_counts(tmp_path):
     bench = write_bench(tmp_path, "failing", FAILING)
-    assert run_bench(bench, tmp_path, tmp_path) == 1
+    assert run_bench(bench, tmp_path, tmp_path) == {"failures": 1}
 
 
 def test_failing_compile_raises(tmp_path):
@@ -129,3 +146,32 @@ def test_main_fails_on_broken_bench(tmp_path, monkeypatch, capsys):
     benches = (write_bench(tmp_path, "passing", PASSING), write_bench(tmp_path, "broken", BROKEN))
     assert main(benches, tmp_path) != 0
     assert "failures = " not in capsys.readouterr().out
+
+
+def test_power_down_figures(tmp_path):
+    bench = write_bench(tmp_path, "power_down", POWER_DOWN, POWER_DOWN_FIGURES)
+    assert run_bench(bench, tmp_path, tmp_path) == {"failures": 3, "en_failures": 2, "runt_pulses": 1}
+
+
+def test_power_down_figure_missing_raises(tmp_path):
+    bench = write_bench(tmp_path, "passing", PASSING, POWER_DOWN_FIGURES)
+    with pytest.raises(BenchError, match="en_failures"):
+        run_bench(bench, tmp_path, tmp_path)
+
+
+def test_runt_count_without_reports_raises():
+    text = "failures = 0\nen_failures = 0\nrunt_pulses = 2\n"
+    with pytest.raises(BenchError):
+        read_figure(text, "runt_pulses", "RUNT")
+
+
+def test_en_failures_are_not_legacy_failures():
+    text = "FAIL len 3, at 1.000 us: hold rose early\nfailures = 1\nen_failures = 0\n"
+    assert read_figure(text, "en_failures", "FAIL en case") == 0
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    benches = (write_bench(tmp_path, "power_down", POWER_DOWN, POWER_DOWN_FIGURES),)
+    assert main(benches, tmp_path) == 0
+    assert capsys.readouterr().out.splitlines()[-3:] == ["failures = 3", "en_failures = 2", "runt_pulses = 1"]
