@@ -128,7 +128,8 @@ module counter_tb;
     function automatic void fail(string what);
         failures++;
         if (en_cases) en_failures++;
-        $display("FAIL %s%s, at %0.3f us: %s", en_cases ? "en case " : "", case_name, $realtime / 1000.0, what);
+        if (en_cases) $display("FAIL en case %s, at %0.3f us: %s", case_name, $realtime / 1000.0, what);
+        else          $display("FAIL %s, at %0.3f us: %s", case_name, $realtime / 1000.0, what);
     endfunction
 
     function automatic bit same_time(realtime first, realtime second);
