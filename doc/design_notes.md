@@ -159,3 +159,9 @@ Every figure of the pump bench at tt, with both level shifters drawn, is the sam
 layout/ls_up.py draws ls_up in 11.64 um by 7.405 um (86.2 um2). The vlogic n-well of the input inverter's PMOS stands 2.0 um from the vdd n-well of the pull-ups (nwell.8). The pull-downs share one diffusion as mirror images, and so do the pull-ups. Each pull-up's gate contact sits 0.515 um off the gate centre towards its own drain, because at the centre the gate stubs would have met the pull-down drain stubs whatever the track order. DRC and LVS were clean on the first drawing.
 
 On the extraction each shifter draws 31.3 nA at tt, against 22.6 nA on the schematic with the drawn junction areas. The wiring on q and qb slows the flip, so the pull-up and pull-down fight for longer. The first track order put q beside qb (1.0 fF between them) and gave 32.6 nA; q and qb now run on the outer tracks (0.59 fF). The pull-down to pull-up ratio is now measured on the drawn latch itself (benches/ls_up_flip.sp, q forced to 0 V and qb to vdd/2 through the extraction's own nets) and equals the figure that separate copies of the two devices gave (5.46 at ss, -20 C, 3.6 V).
+
+## Counter bench hung on en rising under reset
+
+The first run of the counter bench with en never finished and printed nothing. The cases that raise en while rst_n is low release rst_n up to a third of a period ahead of en, and the bench counted both times from the rising edge that it had just waited for, so the release fell in the past. Icarus reads a negative delay as a huge unsigned one, so the case waited forever, and the output sat in the unflushed buffer of a redirected `vvp`.
+
+Those cases now count their offsets from the following rising edge, so every delay is positive, and the whole bench runs in about a minute. A bench that ends by time-out still fails, because the runner treats its exit as an error.
