@@ -171,3 +171,9 @@ The p-well to deep n-well junction of the island is now a plain diode with the k
 Before pump_core had a power-down input, a stopped clock left one phase at vdd: phi2 with ck low, phi1 and phi1s with ck high. Each balance element's p-well sits on its unit's lower plate, so with out discharged the resting phase forward-biases the balance elements of its stack and D3 and D4 in a string to out. The power-down bench (benches/core_down.sp, 100 kohm from out to vss) shows it on the extraction of the core as it was drawn before: at ff, 85 C and 3.6 V the junctions carry up to 0.60 V each and the core draws 12.0 uA from vdd with ck stopped low, and 2.0 uA at ss, -20 C and 3.0 V.
 
 nocdrv now takes pd, which makes each of its two NOR gates a NOR3: a series PMOS at the rail end and a parallel NMOS hold both phase gates low while pd is high. phi1s is phi1 ANDed with the latched hold, so it rests low with phi1 in either state of the bypass latch, and the bypass block is unchanged. With pd high, every phase rests within 5.4 mV of vss and no junction sees more than 11.6 mV of forward bias at ff (`signoff sim signoff/robustbiaspump.toml core_down --corner ff_85C_3v6 --samples 0`). The core then draws 1.5 nA with ck stopped either way. If ck keeps running, the core's clock inverter still switches and the core draws 23.6 nA at ff, so the 10 nA power-down budget relies on the counter stopping the pump clock.
+
+## Counter bench hung on en rising under reset
+
+The first run of the counter bench with en never finished and printed nothing. The cases that raise en while rst_n is low release rst_n up to a third of a period ahead of en, and the bench counted both times from the rising edge that it had just waited for, so the release fell in the past. Icarus reads a negative delay as a huge unsigned one, so the case waited forever, and the output sat in the unflushed buffer of a redirected `vvp`.
+
+Those cases now count their offsets from the following rising edge, so every delay is positive, and the whole bench runs in about a minute. A bench that ends by time-out still fails, because the runner treats its exit as an error.
