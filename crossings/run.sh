@@ -1,11 +1,11 @@
 #!/bin/sh
 # Run the block benches and the pump bench at the crossings
-# Usage: crossings/run.sh [BENCH ...]   (default: ls_up ls_up_flip nocdrv stack model pump)
+# Usage: crossings/run.sh [BENCH ...]   (default: ls_up ls_up_flip nocdrv stack model pump powerdown)
 set -e
 cd "$(dirname "$0")/.."
 out=build/crossings
 mkdir -p "$out"
-benches=${*:-ls_up ls_up_flip nocdrv stack model pump}
+benches=${*:-ls_up ls_up_flip nocdrv stack model pump powerdown}
 
 # start one bench at one crossing in the background
 # The supply is always given, because a row's own 'at' would otherwise replace the corner's.
@@ -25,8 +25,8 @@ report() {
 
 for bench in $benches; do
     case $bench in
-    pump | model)
-        # the whole circuit and the model at the two supply crossings only
+    pump | model | powerdown)
+        # the whole circuit, the model and power-down at the two supply crossings only
         start "$bench" ss_m20C_3v0 vdd=3.6 ss_cold_3v6
         start "$bench" ff_85C_3v6 vdd=3.0 ff_hot_3v0
         wait
