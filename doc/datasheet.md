@@ -1,29 +1,31 @@
 # robustbiaspump datasheet
 
-robustbiaspump is a bias generator for a capacitive MEMS sensor on SKY130. It pumps the 3.3 V supply to a boost level of 8.8 V to 12.0 V into the sensor (10 pF in parallel with 10 nA) for a programmable number of clock periods, then drops to a hold level of about 0.73 of that. It draws about 0.57 uA in boost and 0.50 uA in hold. You set the boost interval with the static len pins and start it by releasing rst_n.
+robustbiaspump is a bias generator for a capacitive MEMS sensor on SKY130. It pumps the 3.3 V supply to a boost level of 8.8 V to 12.0 V into the sensor (10 pF in parallel with 10 nA) for a programmable number of clock periods, then drops to a hold level of about 0.73 of that. It draws about 0.57 uA in boost and 0.50 uA in hold. You set the boost interval with the static len pins and start it by releasing rst_n. Pulling en low stops the pump and discharges the sensor to ground.
 
-The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS clamps the first pump node to vss and the first stage's clock stops, so three stages remain. A counter in the 1.8 V domain sets the interval, and two level shifters carry the clock and the counter's hold output into the 3.3 V domain.
+The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS clamps the first pump node to vss and the first stage's clock stops, so three stages remain. A counter in the 1.8 V domain sets the interval and gates the pump clock with en, and three level shifters carry the gated clock, the counter's hold output and its discharge output into the 3.3 V domain. A cascode switch from out to vss (discharge) drains the output and the chain while en is low.
 
 ## Block diagram
 
 ```
  vlogic domain (1.8 V)                    vdd domain (3.3 V)
                                         +------------------------- pump_core ---------------------------+
- clk ----+---> ls_up (clock) ---ck----->| nocdrv --phi1/phi2--> C2, C3 (2 units), C4 (3 units)         |
-         |                              |        --phi1--> bypass: latch, gate drive --phi1s--> C1      |
- rst_n --+--> counter --hold--> ls_up ->|                  switch from n1 to vss                        |
- len[9:0]                               |  vss -D0-> n1 -D1-> n2 -D2-> n3 -D3-> n4 -D4-> out -----------+--> out
+ clk ----+                              | nocdrv --phi1/phi2--> C2, C3 (2 units), C4 (3 units)         |
+ rst_n --+--> counter --pump_clk--> ls_up -ck->  --phi1--> bypass: latch, gate drive --phi1s--> C1    |
+ en -----+           --hold-----> ls_up -hold->            switch from n1 to vss                       |
+ len[9:0]            --discharge-> ls_up -pd-->  nocdrv's phases held low                              |
+                                        |  vss -D0-> n1 -D1-> n2 -D2-> n3 -D3-> n4 -D4-> out -----------+--> out
                                         +---------------------------------------------------------------+
+                                                  pd --> discharge: cascode switch from out to vss <-- out
 ```
-
 ## Pins
 
 | Pin | Direction | Domain | Allowed range | Function |
 |---|---|---|---|---|
 | clk | in | vlogic | 0 V to vlogic, 200 kHz | pump clock, also the counter's clock |
 | rst_n | in | vlogic | 0 V to vlogic | low: boost with the interval held at its start; rising: the interval starts |
+| en | in | vlogic | 0 V to vlogic | high: the pump runs; low: power-down, the pump clock stops and out is discharged to vss |
 | len[9:0] | in | vlogic | 0 V to vlogic, static | boost interval in periods; 0 holds at all times |
-| out | out | pump | 0 V to 12.2 V | bias output to the sensor |
+| out | out | pump | 0 V to 12.2 V | bias output to the sensor, pulled to vss while en is low |
 | vdd | supply | | 3.0 V to 3.6 V | pump supply |
 | vlogic | supply | | 1.60 V to 1.95 V | counter and input supply |
 | vss | supply | | 0 V | ground, the substrate |
@@ -85,7 +87,7 @@ If clk stops low while the pump boosts, phi2 rests at vdd and phi1 and phi1s at 
 | Current from vlogic, clock stopped | 0.01 nA | 0.26 nA |
 | Fall of the output | 0.90 V/ms | 0.93 V/ms |
 
-The output falls at about the sensor's own Io/CL (10 nA on 10 pF, 1.0 V/ms), a little slower because the chain's stored charge follows it down through D4. At that rate the boost level is gone within about 10 ms, so the clock must run for as long as the sensor needs its bias. The supply current is leakage, since no stage switches. Stopping the clock is not a power-down mode: the phase that rests high forward-biases the balance elements of its stack once the output has fallen below it (design review, R18), which these 60 periods of stopped clock do not reach.
+The output falls at about the sensor's own Io/CL (10 nA on 10 pF, 1.0 V/ms), a little slower because the chain's stored charge follows it down through D4. At that rate the boost level is gone within about 10 ms, so the clock must run for as long as the sensor needs its bias. The supply current is leakage, since no stage switches. Stopping the clock is not a power-down mode. With en high the phase that rests high forward-biases the balance elements of its stack once the output has fallen below it (design review, R18), which these 60 periods of stopped clock do not reach. Use en to power down, as the next section describes.
 
 ### Block currents
 
@@ -111,6 +113,44 @@ After hold rises, only the load current discharges the output capacitance, so th
 ![Model sweeps](model_sweep.png)
 
 The curves come from `make model-sweep CORNER=tt_27C_3v3` (model/sweep.py, model parameters from the model bench at tt). The output after 500 periods falls by 0.187 V for every 10 nA of load, from 10.53 V unloaded to 8.65 V at 100 nA. The output at the end of the boost reaches 10.27 V at len = 209 and 10.34 V from len = 354 on. The model's settling now includes the balance elements' start-up current and agrees with its transistor run within 1.2 % at every corner (90.5 against 90.6 periods at tt).
+
+## Power-down
+
+Pulling en low puts robustbiaspump in power-down. The counter stops the pump clock and holds its interval in reset, every phase of pump_core rests low, and the discharge switch pulls out and the whole chain to vss. Raising en again restarts the boost for a full len periods.
+
+| en | Pump clock and phases | Output | Counter |
+|---|---|---|---|
+| high | clk, as before | pumped, boost then hold as before | boost for len periods of the running pump clock, then hold |
+| low | stopped, with phi1, phi2 and phi1s all resting low | pulled to vss by the discharge switch | held in reset |
+
+en enters a synchroniser that en low clears at once, so discharge rises within a few nanoseconds of en falling even if clk stops in the same period. The pump clock is gated by the synchronised en, and the gate changes only while clk is low, so the gated clock has no runt pulse. If clk stops high in the period where en falls, the gated clock stays high, and pump_core holds its phases low from the shifted discharge signal (pd) instead. The discharge switch is a cascode of two nfet_g5v0d10v5 devices. The upper one has its gate on vdd and sits in its own deep n-well island on vdd, so that out's 12 V never reaches a 10.5 V junction, and the lower one is a long, weak sink of about 10 uA that keeps the middle node near vdd less a threshold while out falls.
+
+### Power-down figures
+
+The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 400 periods, drops en for about 200 us with the clock running, changes len to 3 while en is low, and raises en 0.25 T after a falling clock edge. It runs until the bypass engages. Its second run drops en 0.25 T into a high clock half and stops clk high in the same period. The figures below come from `signoff sim signoff/robustbiaspump.toml powerdown --corner CORNER --samples 0` on commit 46f1a96, on the extracted pump_core, ls_up and discharge.
+
+| Figure | ss | tt | ff | Limit |
+|---|---|---|---|---|
+| Output before en falls | 8.81 V | 10.35 V | 11.99 V | |
+| en falling to out below 0.1 V, slower of the two runs | 17.9 us | 17.4 us | 17.7 us | at most 200 us |
+| The same, clock stopped high as en falls | 16.7 us | 16.0 us | 16.2 us | |
+| Mean current from vdd over 20 periods with en low and the clock running | 0.11 nA | 0.17 nA | 3.18 nA | at most 10 nA at ff |
+| Worst device voltage over its rating, whole run | 0.658 | 0.764 | 0.877 | at most 1.0 at ff |
+| Bypass engagement after the restart, from the gated clock's first rise, less len | -0.500 periods | -0.501 periods | -0.501 periods | -1 to +1 |
+
+The worst stress at every corner is the upper discharge device's drain to source and to body as en falls (9.21 V of 10.5 V at ff). The off switch leaks 15.4 pA into out at 12.0 V at ff (signoff/discharge.toml, extracted), 0.15 % of the sensor's 10 nA. With en low, pump_core's phases rest within 5.4 mV of vss and no transfer diode or balance element sees more than 11.6 mV of forward bias (benches/core_down.sp at ff, extracted, with ck stopped low, stopped high and running).
+
+![Power-down](powerdown_output.png)
+
+The plot shows the power-down bench's first run at tt (extracted, plotted by measure/plot_powerdown.py as `make datasheet-plots` does). pd is high for the first two clock periods after power-up, while the synchroniser waits for its clock edges.
+
+### Restart timing
+
+After en rises, the synchroniser takes two falling edges of clk, and the gated clock then starts with its next rising edge. The boost lasts len falling edges of the gated clock from there, so the pump boosts for a full len periods however en's rise falls against clk. In the power-down bench en rises 0.25 T after a falling edge, the gated clock starts 2.25 periods later, and the bypass engages on its third falling edge, 2.5 periods after its first rise. The same rule applies at power-up. If rst_n is released before en has passed the synchroniser, the interval lasts len periods of the gated clock, which ends one period later than a count of falling clk edges from rst_n. The pump bench ties en high and releases rst_n 0.75 T after the first rising clock edge, so its bypass engagement reads +0.75 periods against the count.
+
+### Model
+
+The real-number model (model/pump.sv) takes en. While en is low its clock edges no longer move the nodes, and the switch drains the output at a constant ISINK (10 uA) above VKNEE (0.5 V) and as a resistor of VKNEE/ISINK below it, while the chain follows the output down through its forward-biased diodes. From the model's default boost level of 9.89 V this takes 11.5 us to 0.1 V (model, `model.run_model` with its default parameters). The transistors take longer, because their sink carries 6.5 uA at ss, 8.2 uA at tt and 9.4 uA at ff (benches/discharge_drain.sp, schematic) rather than the model's 10 uA.
 
 ## Error budget of the boost level
 
