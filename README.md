@@ -11,17 +11,16 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the e
 ```
  1.8 V domain                          3.3 V domain
                                      +------------------------------- pump_core --------------------------------+
- clk ---+--> ls_up (clock) ---ck---->| nocdrv --phi1--+------------------------------> C3, two units (n3)       |
-        |                            |        --phi2--|------------------------------> C2 (n2), C4, three (n4)  |
-        v                            |                +--> bypass: latch, gate drive --phi1s--> C1 (n1)         |
- rst_n --> counter (d_cosim)         |                        ^         switch from n1 to vss                   |
- len[9:0]   | hold                   |                        |                                                 |
-            +--> ls_up (hold) -hold->|------------------------+                                                 |
+ clk ---+                            | nocdrv --phi1--+------------------------------> C3, two units (n3)       |
+ rst_n -+--> counter (d_cosim)       |        --phi2--|------------------------------> C2 (n2), C4, three (n4)  |
+ en ----+     | pump_clk --> ls_up --ck--->           +--> bypass: latch, gate drive --phi1s--> C1 (n1)         |
+ len[9:0]     | hold ----> ls_up --hold--------------------> ^       switch from n1 to vss                   |
+              | discharge -> ls_up --pd--> nocdrv's phases held low                                         |
                                      |  vss -D0-> n1 -D1-> n2 -D2-> n3 -D3-> n4 -D4-> out ----------------------|--> out
                                      +--------------------------------------------------------------------------+
+                                          pd --> discharge: cascode switch from out to vss <------------------------ out
 ```
-
-D0 to D4 are transfer diodes, each the drain-to-body junction of an nfet_g5v0d10v5 in its own deep n-well. Odd nodes are pumped by phi1 and even nodes by phi2. In hold, node 1 is held at vss and its clock rests low, so three stages remain. C3 is two MIM units in series and C4 three, so no unit sees more than the kit's 5.0 V, and an off NMOS across every stacked unit (balance) gives the inner plates a DC path that sets their split.
+While en is low the counter stops the pump clock, every phase rests low, and the discharge switch pulls out and the chain to vss. D0 to D4 are transfer diodes, each the drain-to-body junction of an nfet_g5v0d10v5 in its own deep n-well. Odd nodes are pumped by phi1 and even nodes by phi2. In hold, node 1 is held at vss and its clock rests low, so three stages remain. C3 is two MIM units in series and C4 three, so no unit sees more than the kit's 5.0 V, and an off NMOS across every stacked unit (balance) gives the inner plates a DC path that sets their split.
 
 | Block | File | Ports |
 |---|---|---|
@@ -32,11 +31,11 @@ D0 to D4 are transfer diodes, each the drain-to-body junction of an nfet_g5v0d10
 | balance | cells/balance.sp | hi lo |
 | stack_two, stack_three | cells/mim_stack.sp | top bottom mid, top bottom low high |
 | pump_core | cells/pump_core.sp, drawn by layout/pump_core.py | ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss |
-| dnw_junctions | cells/dnw_junctions.sp (simulation only) | n1 n2 n3 n4 c3mid c4low c4high vss |
-| robustbiaspump | cells/robustbiaspump.sp | clk rst_n len9 ... len0 out vdd vlogic vss |
-| counter | rtl/counter.sv | clk rst_n len[9:0] hold |
+| dnw_junctions, discharge_junctions | cells/dnw_junctions.sp (simulation only) | n1 n2 n3 n4 c3mid c4low c4high vss, mid vdd vss |
+| robustbiaspump | cells/robustbiaspump.sp | clk rst_n en len9 ... len0 out vdd vlogic vss |
+| counter | rtl/counter.sv | clk rst_n en len[9:0] hold pump_clk discharge |
 
-The counter's hold rises on the len-th falling clock edge after rst_n rises (len from 3 to 1023), and is high at all times when len = 0.
+The counter's hold rises on the len-th falling clock edge after rst_n rises (len from 3 to 1023), and is high at all times when len = 0. en low clears the counter's enable synchroniser at once and raises discharge, and the counter gates the pump clock while clk is low, so the gated clock has no runt pulse. After en rises, the boost lasts len falling edges of the gated clock.
 
 ## Results
 
@@ -123,16 +122,19 @@ These are the peaks of vout, reached as D4 conducts. Its mean lies Io T/(4 CL) l
 | CL | load capacitance | 10 pF | cl (F) |
 | IO | load current | 10 nA | io (A) |
 | PERIOD | clock period | 5 us | set to 5 us by pump_tb |
+| ISINK | discharge switch current above VKNEE | 10 uA | isink (A) |
+| VKNEE | output level below which the switch acts as a resistor of VKNEE/ISINK | 0.5 V | vknee |
 
-The ports are clk, hold and the real output vout. phi1 (nodes 1 and 3) is high while clk is high and phi2 (nodes 2 and 4) while clk is low, and the dead time between them is left out.
+The ports are clk, hold, en and the real output vout. phi1 (nodes 1 and 3) is high while clk is high and phi2 (nodes 2 and 4) while clk is low, and the dead time between them is left out. When en falls, the phases that stand high step down and the clock edges no longer move the nodes. The output then falls by (ISINK + Io)/CL every 5 ns above VKNEE and exponentially with the time constant CL VKNEE/ISINK below it, and every pump node follows it down as its diode forward-biases. When en rises, the phases step back to where the clock stands.
 
-A bench that instantiates pump sets its parameters as usual. The testbench model/pump_tb.sv instead reads every value from a plusarg and writes it into the model's working copies at time 0, because parameters are fixed at compile time and one build must serve every run. Its run settings are `+periods=N` (default 1000), `+len=N` and `+csv=FILE`. hold rises on the len-th falling clock edge, as in the counter, `+len=0` holds from the start, and a negative or absent len never holds. The CSV holds time and vout in the middle of every half period. pump_tb stops with an error on a value that is not a number, and prints these lines:
+A bench that instantiates pump sets its parameters as usual. The testbench model/pump_tb.sv instead reads every value from a plusarg and writes it into the model's working copies at time 0, because parameters are fixed at compile time and one build must serve every run. Its run settings are `+periods=N` (default 1000), `+len=N`, `+off=N` and `+on=N` (en falls at the start of period off and rises at the start of period on, counting len again from there), `+vout0=V` (the output's start) and `+csv=FILE`. hold rises on the len-th falling clock edge, as in the counter, `+len=0` holds from the start, and a negative or absent len never holds. The CSV holds time and vout in the middle of every half period. pump_tb stops with an error on a value that is not a number, and prints these lines:
 
 | Line | Value |
 |---|---|
 | a1 ... len | every parameter and setting in use |
 | boost_v | mean vout over the 10 periods before hold rises, or before the end, in V (left out when len = 0) |
 | end_v | vout at the end of the run, in V |
+| discharge_us | time from en falling to vout below 0.1 V, in us (printed when en falls) |
 
 model/run_model.py builds and runs the testbench for the scripts and the tests, and raises on a failed compile, a missing or unparsed line, or an echoed value that differs from the one sent. tests/test_model.py checks the boost and hold levels against the formulas within 5 mV at a_k = 1 and 0.9 with equal drops of 0.5 V, and with four different a_k and VD0 = 0.3 V.
 
