@@ -125,7 +125,7 @@ These are the peaks of vout, reached as D4 conducts. Its mean lies Io T/(4 CL) l
 | ISINK | discharge switch current above VKNEE | 10 uA | isink (A) |
 | VKNEE | output level below which the switch acts as a resistor of VKNEE/ISINK | 0.5 V | vknee |
 
-The ports are clk, hold, en and the real output vout. phi1 (nodes 1 and 3) is high while clk is high and phi2 (nodes 2 and 4) while clk is low, and the dead time between them is left out. When en falls, the phases that stand high step down and the clock edges no longer move the nodes. The output then falls by (ISINK + Io)/CL every 5 ns above VKNEE and exponentially with the time constant CL VKNEE/ISINK below it, and every pump node follows it down as its diode forward-biases. When en rises, the phases step back to where the clock stands.
+The ports are clk, hold, en and the real output vout. phi1 (nodes 1 and 3) is high while clk is high and phi2 (nodes 2 and 4) while clk is low, and the dead time between them is left out. When en falls, the phases that stand high step down and the clock edges no longer move the nodes. Every 5 ns the switch and the load then take (ISINK + Io) times 5 ns of charge from CL while the output is above VKNEE, and below it the output decays with the time constant CL VKNEE/ISINK. After each step the pump nodes share charge with the output through every diode that is forward-biased, so the chain follows the output down. When en rises, the phases step back to where the clock stands.
 
 A bench that instantiates pump sets its parameters as usual. The testbench model/pump_tb.sv instead reads every value from a plusarg and writes it into the model's working copies at time 0, because parameters are fixed at compile time and one build must serve every run. Its run settings are `+periods=N` (default 1000), `+len=N`, `+off=N` and `+on=N` (en falls at the start of period off and rises at the start of period on, counting len again from there), `+vout0=V` (the output's start) and `+csv=FILE`. hold rises on the len-th falling clock edge, as in the counter, `+len=0` holds from the start, and a negative or absent len never holds. The CSV holds time and vout in the middle of every half period. pump_tb stops with an error on a value that is not a number, and prints these lines:
 
