@@ -102,3 +102,23 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - moderate
      - The model holds node 3 at Vp - 2 VD or above while phi1 is high and node 4 at Vp - 3 VD or above while phi2 is high, the balance elements being the same device as the transfer diodes.
      - The model bench prints model_settle_periods and transistor_settle_periods: 90.5 against 90.55 at tt. tests/test_model.py checks the string's known answer in the first period.
+   * - R18
+     - With the clock stopped low, nocdrv held phi2 at vdd. Each balance element's p-well is on its lower plate, so with out discharged phi2 forward-biased B4A, B4B, B4C and D4 in a string into out. A clock stopped high did the same through phi1, B3A, B3B, D3 and D4.
+     - serious
+     - pump_core takes the shifted discharge signal as its port pd. Each of nocdrv's phase gates is a three-input NOR with pd, so both phases rest low, and phi1s, phi1 ANDed with the latched hold, rests low with phi1 in either state of the bypass latch. pump_core is redrawn with pd.
+     - benches/core_down.sp on the extracted core, with ck stopped low, stopped high, running, and stopped low with hold high: rows powerdown_phases (5.4 mV at ff) and powerdown_forward_bias (11.6 mV at ff). The core as drawn before drew 12.0 uA at ff with ck stopped low, with 0.60 V on each junction. Row powerdown_current of the power-down bench, from a transient with the clock running: 3.18 nA at ff, 85 C, 3.6 V (``signoff sim``).
+   * - R19
+     - At ff, 85 C, 3.6 V with en falling in steady boost at 12.0 V, a strong lower device would pull the cascode's middle node to about 0.9 V, leaving 11.1 V on the upper device (1.06 of its 10.5 V).
+     - serious
+     - The lower device is 0.42/12, a sink of 9.4 uA at ff and 6.5 uA at ss, so the middle node stays near vdd less a threshold. The power-down bench discharges from a settled boost with len = 500.
+     - Row powerdown_stress at ff over the power-down bench's two runs: 0.877, set by the upper discharge device's drain at 9.21 V as en falls (``signoff sim``). Row powerdown_discharge: 17.9, 17.4 and 17.7 us at ss, tt and ff against 200 us. Row off_leakage of signoff/discharge.toml: 15.4 pA at ff.
+   * - R20
+     - The host drops en and stops clk within one period. A synchroniser on clk alone never sees en low, discharge never rises, and the output stalls.
+     - serious
+     - en's synchroniser is cleared asynchronously when en falls and released on clk. If clk stops high the gated clock stays high, and pd holds the phases low.
+     - The power-down bench's second run, en falling 0.25 T into a high clock half with clk stopping high: out below 0.1 V in 16.0 us at tt (row powerdown_discharge). The planted fault enable_sync_clear (the synchroniser without its asynchronous clear) leaves out at 9.3 V after 200 us and fails that row. The counter bench's en cases, clock stopping included: 0 failures.
+   * - R21
+     - With len = 3 and en rising 0.25 T after a falling edge, a count from the raw en boosts one period instead of three, and a count from the synchronised en sets hold 1.75 periods late against a row held to one period.
+     - moderate
+     - The boost after en rises counts len falling edges of the gated pump clock, and the restart row is measured from the gated clock's first rise.
+     - Row powerdown_restart: -0.50 periods at ss, tt and ff, the bypass engaging on the gated clock's third falling edge. The counter bench with en rising at eight phases, under reset and out of it, and the gated clock's pulse widths: 0 failures and 0 runt pulses. At power-up with en tied high, the pump bench's engagement reads +0.75 periods, because its rst_n is released before en has passed the synchroniser (datasheet, restart timing).
