@@ -177,3 +177,11 @@ nocdrv now takes pd, which makes each of its two NOR gates a NOR3: a series PMOS
 The first run of the counter bench with en never finished and printed nothing. The cases that raise en while rst_n is low release rst_n up to a third of a period ahead of en, and the bench counted both times from the rising edge that it had just waited for, so the release fell in the past. Icarus reads a negative delay as a huge unsigned one, so the case waited forever, and the output sat in the unflushed buffer of a redirected `vvp`.
 
 Those cases now count their offsets from the following rising edge, so every delay is positive, and the whole bench runs in about a minute. A bench that ends by time-out still fails, because the runner treats its exit as an error.
+
+## One more boost period at power-up with en tied high
+
+After the counter took en, the pump bench's bypass engagement moved from -0.25 to +0.75 periods at tt, and its settling from 89.8 to 91.8 periods. The bench ties en to vlogic and releases rst_n 0.75 T after the first rising clock edge, before the enable synchroniser has seen its two falling edges. The reset synchroniser advances only while the synchronised en is high, and the gated clock starts only then, so the interval lasts len periods of the gated clock, which ends one clk period later than a count from rst_n. This is the rule that the restart after power-down needs (review finding R21), and the engagement stays within the function row's one period. The datasheet states it under the restart timing.
+
+## The stress scan and the island's junction
+
+The first power-down and pump runs with the discharge block stopped in their post scripts, because the discharge island's p-well junction is a plain diode of the simulation-only include and the netlist reader took every diode inside the circuit for a kit device. The reader now knows that one model by name, and the rating table gives it the kit pw2dn's 16.38 V breakdown.
