@@ -80,7 +80,7 @@ set saved = ( $saved xdut.xcore.xclock.b1 xdut.xcore.xclock.b2 xdut.xcore.xclock
 set saved = ( $saved xdut.xcore.xclock.na1 xdut.xcore.xclock.na2 xdut.xcore.xclock.p7 xdut.xcore.xclock.p9 )
 set saved = ( $saved xdut.xcore.xclock.x1 xdut.xcore.xclock.x2 xdut.xcore.xclock.w1 xdut.xcore.xclock.w2 )
 
-* down run to 12 periods after en rises
+* down run, to 11 periods after en rises
 reset
 save $saved
 tran 10n 2262.5u 0 100n uic
