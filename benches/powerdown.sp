@@ -87,7 +87,8 @@ tran 10n 2262.5u 0 100n uic
 write down.raw
 
 * stop run: en falls 0.25 T into the high half of period 100 and the clock stays high
-* from that period's rising edge, so no clock edge follows en's fall, then 200 us to discharge
+* from that period's rising edge, so no clock edge follows en's fall, then 250 us, so that an
+* output still charged at the end reads longer than 200 us
 alterparam pulses=101
 alterparam rest=1
 alterparam toff=503.75u
@@ -95,6 +96,6 @@ alterparam tlen=1
 alterparam ton=1
 reset
 save $saved
-tran 10n 703.75u 0 100n uic
+tran 10n 753.75u 0 100n uic
 write stop.raw
 .endc

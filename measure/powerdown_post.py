@@ -45,22 +45,22 @@ def en_window(time, en, threshold):
 
 
 def discharge_time(time, out, fall, rise, level=DISCHARGED_V):
-    """Return the time from en's fall until out last crosses below `level` while en is low.
+    """Return the time from en's fall until out last crosses below `level` while en is low,
+    and whether it did.
 
-    out must stay below the level from that crossing until en rises, so a run whose output
-    rises again, or never falls, is an error and not a figure."""
+    out must stay below the level from that crossing until en rises. If it is above the level
+    when en rises, the time returned is the whole time that en was low, a lower bound, and
+    the flag is False."""
     low = (time >= fall) & (time <= rise)
     if not low.any():
         raise PowerDownError("no samples while en is low")
     window_time, window_out = time[low], out[low]
     if window_out[-1] >= level:
-        raise PowerDownError(f"out is still at {window_out[-1]:.4g} V when en rises "
-                             f"{(rise - fall) * 1e6:.4g} us after it fell, lowest {window_out.min():.4g} V, "
-                             f"so it never discharged below {level:g} V")
+        return rise - fall, False
     _, downs = crossings(window_time, window_out, level)
     if not downs.size:
-        return 0.0
-    return float(downs[-1]) - fall
+        return 0.0, True
+    return float(downs[-1]) - fall, True
 
 
 def mean_supply_current(time, current, start, stop):
@@ -126,9 +126,15 @@ def main():
         fall, rise = en_window(raw.time, raw.voltage(EN_NODE), vlogic / 2)
         out = raw.voltage(OUT_NODE)
         start_v = float(np.interp(fall, raw.time, out))
-        discharges[run] = discharge_time(raw.time, out, fall, rise)
-        print(f"{run}: en falls at {fall * 1e6:.3f} us with out at {start_v:.3f} V, "
-              f"out below {DISCHARGED_V:g} V {discharges[run] * 1e6:.2f} us later")
+        discharges[run], reached = discharge_time(raw.time, out, fall, rise)
+        if reached:
+            print(f"{run}: en falls at {fall * 1e6:.3f} us with out at {start_v:.3f} V, "
+                  f"out below {DISCHARGED_V:g} V {discharges[run] * 1e6:.2f} us later")
+        else:
+            end_v = float(np.interp(rise, raw.time, out))
+            print(f"{run}: en falls at {fall * 1e6:.3f} us with out at {start_v:.3f} V, and out is still at "
+                  f"{end_v:.3f} V {discharges[run] * 1e6:.2f} us later, when en rises or the run ends, so the "
+                  f"discharge time is given as that whole time, a lower bound")
         records += stress_in_run(devices, run, raw)
 
         # power-down current over the periods before en rises, and the restart

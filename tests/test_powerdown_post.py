@@ -70,33 +70,46 @@ def test_en_window_needs_one_fall(changes):
 def test_discharge_known_answer():
     time = axis(300)
     out = decay(time, 50, 12.0, 5.0)
-    value = discharge_time(time, out, 50e-6, 250e-6)
-    assert value == pytest.approx(5e-6 * math.log(120), abs=2 * STEP)
+    value, reached = discharge_time(time, out, 50e-6, 250e-6)
+    assert reached and value == pytest.approx(5e-6 * math.log(120), abs=2 * STEP)
 
 
 def test_discharge_counts_from_en_falling():
     time = axis(300)
     out = decay(time, 80, 12.0, 5.0)
-    assert discharge_time(time, out, 50e-6, 250e-6) == pytest.approx(30e-6 + 5e-6 * math.log(120), abs=2 * STEP)
+    assert discharge_time(time, out, 50e-6, 250e-6)[0] == pytest.approx(30e-6 + 5e-6 * math.log(120), abs=2 * STEP)
 
 
 def test_discharge_takes_the_last_crossing():
     time = axis(300)
     out = decay(time, 50, 12.0, 5.0) + steps(time, [(100, 0.5), (120, 0.0)], 0.0)
-    assert discharge_time(time, out, 50e-6, 250e-6) == pytest.approx(70e-6, abs=2 * STEP)
+    assert discharge_time(time, out, 50e-6, 250e-6)[0] == pytest.approx(70e-6, abs=2 * STEP)
 
 
 def test_discharge_ignores_the_restart():
     time = axis(300)
     out = decay(time, 50, 12.0, 5.0, after=(250, 0.2))
-    assert discharge_time(time, out, 50e-6, 250e-6) == pytest.approx(5e-6 * math.log(120), abs=2 * STEP)
+    assert discharge_time(time, out, 50e-6, 250e-6)[0] == pytest.approx(5e-6 * math.log(120), abs=2 * STEP)
 
 
-def test_discharge_that_stalls_fails():
+def test_discharge_that_stalls_gives_the_window():
     time = axis(300)
     out = decay(time, 50, 12.0, 5.0) + 1.5
-    with pytest.raises(PowerDownError, match="never discharged below 0.1 V"):
-        discharge_time(time, out, 50e-6, 250e-6)
+    value, reached = discharge_time(time, out, 50e-6, 250e-6)
+    assert not reached and value == pytest.approx(200e-6, abs=STEP)
+
+
+def test_discharge_that_rises_again_gives_the_window():
+    time = axis(300)
+    out = decay(time, 50, 12.0, 5.0) + steps(time, [(240, 0.5)], 0.0)
+    value, reached = discharge_time(time, out, 50e-6, 250e-6)
+    assert not reached and value == pytest.approx(200e-6, abs=STEP)
+
+
+def test_discharge_without_samples_fails():
+    time = axis(300)
+    with pytest.raises(PowerDownError, match="no samples while en is low"):
+        discharge_time(time, np.zeros(time.size), 400e-6, 450e-6)
 
 
 # power-down current
@@ -253,7 +266,7 @@ def test_failures(tmp_path, raw_writer, change, message):
     assert "discharge_us =" not in result.stdout
 
 
-def test_stalled_discharge_fails(tmp_path, raw_writer):
+def test_stalled_discharge_reads_as_the_window(tmp_path, raw_writer):
     folder = write_run_folder(tmp_path, raw_writer)
     time = axis(300)
     raw_writer(folder / "stop.raw", {
@@ -268,9 +281,11 @@ def test_stalled_discharge_fails(tmp_path, raw_writer):
         "i(vdd)": np.full(time.size, -1e-8),
     })
     result = run_post(folder)
-    assert result.returncode != 0
-    assert "out is still at 7.5 V" in result.stderr
-    assert "discharge_us =" not in result.stdout
+    assert result.returncode == 0, result.stderr
+    assert "out is still at 7.500 V 280.02 us later" in result.stdout
+    found = figures(result.stdout)
+    assert float(found["stop_discharge_us"]) == pytest.approx(280.0, abs=0.1)
+    assert float(found["discharge_us"]) == pytest.approx(280.0, abs=0.1)
 
 
 def test_no_run_folder(tmp_path):
