@@ -116,7 +116,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The host drops en and stops clk within one period. A synchroniser on clk alone never sees en low, discharge never rises, and the output stalls.
      - serious
      - en's synchroniser is cleared asynchronously when en falls and released on clk. If clk stops high the gated clock stays high, and pd holds the phases low.
-     - The power-down bench's second run, en falling 0.25 T into a high clock half with clk stopping high: out below 0.1 V in 16.0 us at tt (row powerdown_discharge). The planted fault enable_sync_clear (the synchroniser without its asynchronous clear) leaves out at 9.3 V 200 us after en falls at tt and fails that row. The counter bench's en cases, clock stopping included: 0 failures.
+     - The power-down bench's second run, en falling 0.25 T into a high clock half with clk stopping high: out below 0.1 V in 16.0 us at tt (row powerdown_discharge). The planted fault enable_sync_clear (the synchroniser without its asynchronous clear) leaves out at 9.2 V when the stop run ends 250 us after en falls, so that run reads 250 us at tt and fails that row. The counter bench's en cases, clock stopping included: 0 failures.
    * - R21
      - With len = 3 and en rising 0.25 T after a falling edge, a count from the raw en boosts one period instead of three, and a count from the synchronised en sets hold 1.75 periods late against a row held to one period.
      - moderate
