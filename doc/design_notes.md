@@ -185,3 +185,7 @@ After the counter took en, the pump bench's bypass engagement moved from -0.25 t
 ## The stress scan and the island's junction
 
 The first power-down and pump runs with the discharge block stopped in their post scripts, because the discharge island's p-well junction is a plain diode of the simulation-only include and the netlist reader took every diode inside the circuit for a kit device. The reader now knows that one model by name, and the rating table gives it the kit pw2dn's 16.38 V breakdown.
+
+## A discharge that never finishes must still give a figure
+
+The power-down post script first stopped with an error when out never fell below 0.1 V while en was low. Under the planted fault that drops the enable synchroniser's asynchronous clear, the discharge row then had no value at any corner, and signoff does not count a row without a value as caught. The post script now gives the whole time that en was low as the discharge time, a lower bound, with a line that says so. Both of the bench's windows are longer than the 200 us limit (202.5 us and 250 us), so such a run always fails the row, and the fault reads 250 us at tt.
