@@ -49,10 +49,11 @@ $(LS_UP_GDS): layout/ls_up.py layout/common.py
 $(DISCHARGE_GDS): layout/discharge.py layout/common.py
 	$(LAYOUT_PYTHON) layout/discharge.py $@
 
-# pictures of the drawn core and level shifter for the docs
-layout-png: $(GDS) $(LS_UP_GDS)
+# pictures of the drawn core, level shifter and discharge switch for the docs
+layout-png: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS)
 	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/pump_core_layout.png 1200 520
 	$(LAYOUT_PYTHON) layout/plot_core.py $(LS_UP_GDS) doc/ls_up_layout.png 600 400
+	$(LAYOUT_PYTHON) layout/plot_core.py $(DISCHARGE_GDS) doc/discharge_layout.png 600 400
 
 # block benches and the pump bench at the crossings, outside CI
 crossings: cosim gds

@@ -39,32 +39,40 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises (len
 
 ## Results
 
-The figures below come from the run of `.ci/run` on commit a72509a (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core and the extracted ls_up. No row of the specification runs on a schematic, and signoff's table marks none of them so. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V. That run of `.ci/run` took 1132 s (18.9 minutes) on eight cores.
+The figures below come from the run of `.ci/run` on commit CICOMMIT (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, the extracted ls_up and the extracted discharge switch. No row of the specification runs on a schematic, and signoff's table marks none of them so. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V. That run of `.ci/run` took CIWALL on eight cores.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Boost level | at least 6.8 V (7.5 V stretch) | 10.35 V | 8.81 V | 12.00 V |
-| Boost level, 8 mismatch samples | at least 6.8 V | 10.34 to 10.36 V | | |
+| Boost level, 8 mismatch samples | at least 6.8 V | 10.34 to 10.39 V | | |
 | Hold level over boost level | 0.65 to 0.85 | 0.729 | 0.723 | 0.735 |
-| Settling to 90 % of boost | at most 300 periods | 89.8 | 83.8 | 97.1 |
-| Ripple at boost, peak to peak | at most 20 mV | 2.91 mV | 2.90 mV | 2.92 mV |
-| Current from the 3.3 V rail, boost | at most 1.5 uA (1.0 uA stretch) | 0.568 uA | | |
-| Current from the 3.3 V rail, hold | at most 1.5 uA | 0.504 uA | | |
-| Voltage stress over rating | at most 1.0 | | | 0.759 |
-| Bypass engagement against the count | -1 to +1 periods | -0.249 | -0.249 | -0.249 |
+| Settling to 90 % of boost | at most 300 periods | 91.8 | 85.8 | 98.9 |
+| Ripple at boost, peak to peak | at most 20 mV | 2.91 mV | 2.89 mV | 2.92 mV |
+| Current from the 3.3 V rail, boost | at most 1.5 uA (1.0 uA stretch) | 0.571 uA | | |
+| Current from the 3.3 V rail, hold | at most 1.5 uA | 0.507 uA | | |
+| Voltage stress over rating | at most 1.0 | | | 0.800 |
+| Bypass engagement against the count | -1 to +1 periods | 0.752 | 0.752 | 0.752 |
 | Model against transistors, boost (model bench) | within 0.3 V | 0.011 V | 0.011 V | 0.000 V |
 | Counter bench failures, Icarus (one corner) | 0 | 0 | | |
 | Counter outputs unknown after reset, Icarus (one corner) | 0 | 0 | | |
-| Counter setup slack, slow and fast Liberty, 5 % derate (stock flow) | at least 0 | 1496.2 ns | | |
-| Counter hold slack, slow and fast Liberty, 5 % derate (stock flow) | at least 0 | 0.126 ns | | |
+| Counter setup slack, slow and fast Liberty, 5 % derate (stock flow) | at least 0 | 1497.3 ns | | |
+| Counter hold slack, slow and fast Liberty, 5 % derate (stock flow) | at least 0 | 0.099 ns | | |
 | Counter routing and DRC violations (stock flow) | 0 | 0 | | |
 | MIM stack balance, 5.1 V start (own rows, stack bench) | at most 1.0 | | | 0.671, and 0.787 worst of 8 mismatch samples |
 | MIM stacks cold, from the worst hot split, vdd 3.6 V (own row, stack bench, 8 mismatch samples) | at most 1.0 | | 0.780 | |
 | MIM stacks cold, from power-up (own rows, pump bench) | at most 1.0 | | C3 0.430, C4 0.445 | |
 | ls_up at ss, vdd 3.6 V (own rows) | ratio at least 2, delay at most 200 ns | | 5.46, 4.2 ns | |
-| nocdrv dead time at ss, vdd 3.6 V (own row, 8 mismatch samples) | at least 20 ns | | 29.5 ns worst | |
+| nocdrv dead time at ss, vdd 3.6 V (own row, 8 mismatch samples) | at least 20 ns | | 29.4 ns worst | |
 | nocdrv settled swing over vdd less 50 mV (own row) | at least 0 | 49.96 mV | 49.97 mV | 49.94 mV |
 | Bypass latch errors at ss, vdd 3.6 V, ck edges of 1, 5 and 20 ns (own row, bypass bench, 8 mismatch samples) | 0 | | 0 | |
+| Power-down: en falling to out below 0.1 V, slower of the two runs (own row, power-down bench) | at most 200 us | 17.4 us | 17.9 us | 17.7 us |
+| Power-down: current from vdd, en low, clock running (own row) | at most 10 nA at ff | | | 3.18 nA |
+| Power-down: stress over rating through boost, discharge and restart (own row) | at most 1.0 at ff | | | 0.877 |
+| Power-down: bypass engagement after en rises, len = 3, from the gated clock's restart (own row) | -1 to +1 periods | -0.501 | -0.500 | -0.501 |
+| Power-down: highest phase, ck stopped low, stopped high or running (own row, core_down bench) | at most 50 mV | | | 5.4 mV |
+| Power-down: largest junction forward bias with out discharged (own row, core_down bench) | at most 100 mV | | | 11.6 mV |
+
+The bypass engagement reads +0.75 periods where it read -0.25 before the counter took en. The pump bench ties en high and releases rst_n before the enable synchroniser has seen its two clock edges, so the interval lasts len periods of the gated pump clock, one clk period more than a count from rst_n (datasheet, restart timing). The stress at ff is now set by the off discharge switch's upper device (8.40 V drain to gate of its 10.5 V in boost), where it was set by D4's deep n-well junction (12.4 V of 16.3 V, unchanged). The settling counts from the release of rst_n, and the gated clock starts two periods after power-up, so it reads about 2 periods more than before.
 
 The rows of the stack bench and of nocdrv run on the schematics of those blocks, which are drawn only as parts of pump_core, and ls_up's rows run on its extraction. Every bench sets gear integration and a step limit, after a comparison with trapezoidal integration that the design notes record. Against the previous landing (b12998d, ls_up a schematic, trapezoidal integration) the boost current rose from 0.562 uA to 0.568 uA and the hold current from 0.497 uA to 0.504 uA, because the drawn shifters carry the wiring of their latch nodes. The model's error fell from 0.078 V to 0.011 V at tt, because trapezoidal ringing had lifted the model bench's own transistor run by 0.07 V.
 
@@ -72,8 +80,9 @@ The drawn blocks have their own configurations, which `.ci/run` signs off with S
 
 | Drawn block | Area | LVS | Own row | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| pump_core (signoff/pump_core.toml) | 23,381 um2 (237.7 um by 98.4 um) | 68 devices and 12 ports, layout fault caught | dead time between phi1 and phi2, both orders, at least 20 ns | 43.3 ns | 50.9 ns | 38.6 ns |
+| pump_core (signoff/pump_core.toml) | 23,499 um2 (237.7 um by 98.9 um) | 85 devices and 13 ports, layout fault caught | dead time between phi1 and phi2, both orders, at least 20 ns | 43.9 ns | 52.0 ns | 39.3 ns |
 | ls_up (signoff/ls_up.toml) | 86.2 um2 (11.64 um by 7.41 um) | 10 devices and 6 ports | pull-down to pull-up ratio at ss with vdd 3.6 V, at least 2 | | 5.46 | |
+| discharge (signoff/discharge.toml) | 303.6 um2 (21.20 um by 14.32 um) | match, 5 ports | leakage of the off switch into out at 12.0 V, at most 100 pA at ff | | | 15.4 pA |
 
 The pump bench also prints figures that no row bounds, from the same run:
 
@@ -97,7 +106,11 @@ The MIM field (C1, C2, C4's three units and C3's two) sits on top, the row of te
 
 ![ls_up layout](doc/ls_up_layout.png)
 
-In ls_up the input inverter's PMOS sits in its own n-well on vlogic at the top left, the cross-coupled pull-ups and the output inverters' PMOS in the vdd n-well beside it, and the two pull-downs, drawn as mirror images in one diffusion, at the bottom. Both pictures are made by layout/plot_core.py (`make layout-png`).
+In ls_up the input inverter's PMOS sits in its own n-well on vlogic at the top left, the cross-coupled pull-ups and the output inverters' PMOS in the vdd n-well beside it, and the two pull-downs, drawn as mirror images in one diffusion, at the bottom.
+
+![discharge layout](doc/discharge_layout.png)
+
+In the discharge switch the upper device sits in its own deep n-well island at the top right, inside the n-well ring on vdd, and the long lower device (0.42 um by 12 um) runs along the bottom, the whole block inside the thick-oxide layer. The three pictures are made by layout/plot_core.py (`make layout-png`).
 
 ## Real-number model
 
@@ -138,7 +151,7 @@ A bench that instantiates pump sets its parameters as usual. The testbench model
 
 model/run_model.py builds and runs the testbench for the scripts and the tests, and raises on a failed compile, a missing or unparsed line, or an echoed value that differs from the one sent. tests/test_model.py checks the boost and hold levels against the formulas within 5 mV at a_k = 1 and 0.9 with equal drops of 0.5 V, and with four different a_k and VD0 = 0.3 V.
 
-The model bench also runs the model and its own pump_core boost run from the same start, ck's first rising edge with every node at 0 V, and prints the periods that each takes to reach 90 % of its boost level (model_settle_periods, transistor_settle_periods). In the run of `.ci/run` on commit a72509a they are 83.5 and 84.5 at ss, 90.5 and 90.6 at tt, and 98.5 and 97.8 at ff.
+The model bench also runs the model and its own pump_core boost run from the same start, ck's first rising edge with every node at 0 V, and prints the periods that each takes to reach 90 % of its boost level (model_settle_periods, transistor_settle_periods). In the run of `.ci/run` on commit CICOMMIT they are 83.5 and 84.5 at ss, 90.5 and 90.6 at tt, and 98.5 and 97.8 at ff.
 
 `make model-fall` and `make model-sweep` take the parameters from the model bench at CORNER (default tt_27C_3v3), which prints a1 to a4, c_pf, vd0_v, vd_v, vp_v, cl_pf and io_na into build/model/CORNER/spec/model/CORNER/command.log.
 
@@ -167,7 +180,7 @@ make model-fall   # runs the model bench at typical, then the model's fall from 
 make model-sweep  # the same bench, then the model against load current and len
 make crossings    # runs the block benches and the pump bench at the crossings (doc/crossings.md)
 make stopped      # stops the clock after a boost, at typical and at fast and hot, for the datasheet
-make layout-png   # redraws doc/pump_core_layout.png and doc/ls_up_layout.png from the GDS
+make layout-png   # redraws doc/pump_core_layout.png, doc/ls_up_layout.png and doc/discharge_layout.png from the GDS
 make flow         # takes the counter through the stock flow to a routed block and prints its slack and violations
 ```
 
