@@ -44,24 +44,24 @@ The corners below tie process, supply and temperature together: ss at 3.0 V and 
 
 ## Electrical characteristics
 
-The transistor figures come from the extracted pump_core and the extracted level shifters, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit a72509a. The model figures come from the model bench in the same run (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
+The transistor figures come from the extracted pump_core, the extracted level shifters and the extracted discharge switch, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit CICOMMIT. The model figures come from the model bench in the same run (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
 
 | Parameter | ss | tt | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Boost level | 8.81 V | 10.35 V | 12.00 V | at least 6.8 V | extracted |
-| Boost level, 8 mismatch samples at tt | | 10.34 to 10.36 V | | at least 6.8 V | extracted |
+| Boost level, 8 mismatch samples at tt | | 10.34 to 10.39 V | | at least 6.8 V | extracted |
 | Hold level | 6.38 V | 7.55 V | 8.82 V | | extracted |
 | Hold over boost | 0.723 | 0.729 | 0.735 | 0.65 to 0.85 | extracted |
-| Settling from the release of rst_n to 90 % of boost | 83.8 periods | 89.8 periods | 97.1 periods | at most 300 | extracted |
-| Ripple at boost, peak to peak | 2.90 mV | 2.91 mV | 2.92 mV | at most 20 mV | extracted |
-| Supply current in boost | | 0.568 uA | | at most 1.5 uA | extracted |
-| Supply current in hold | | 0.504 uA | | at most 1.5 uA | extracted |
-| Worst device voltage over its rating | | | 0.759 | at most 1.0 | extracted |
-| Bypass engagement against the count | -0.249 periods | -0.249 periods | -0.249 periods | -1 to +1 | extracted |
+| Settling from the release of rst_n to 90 % of boost | 85.8 periods | 91.8 periods | 98.9 periods | at most 300 | extracted |
+| Ripple at boost, peak to peak | 2.89 mV | 2.91 mV | 2.92 mV | at most 20 mV | extracted |
+| Supply current in boost | | 0.571 uA | | at most 1.5 uA | extracted |
+| Supply current in hold | | 0.507 uA | | at most 1.5 uA | extracted |
+| Worst device voltage over its rating | | | 0.800 | at most 1.0 | extracted |
+| Bypass engagement against the count, en tied high | 0.752 periods | 0.752 periods | 0.752 periods | -1 to +1 | extracted |
 | Boost level, model | 8.80 V | 10.34 V | 12.00 V | | model |
 | Model against transistors, boost | 0.011 V | 0.011 V | 0.000 V | at most 0.3 V | model and extracted |
 
-The model's transistor reference is the model bench's own boost run of pump_core alone (8.82 V, 10.35 V and 12.00 V), driven by an ideal ck source without the level shifters and the counter. It agrees with the whole circuit within 3 mV.
+The model's transistor reference is the model bench's own boost run of pump_core alone (8.82 V, 10.35 V and 12.00 V), driven by an ideal ck source without the level shifters and the counter. It agrees with the whole circuit within 3 mV. The worst device voltage at ff is the off discharge switch's upper device in boost (8.40 V from drain to gate of its 10.5 V). The bypass engagement reads +0.75 periods because the pump bench releases rst_n before en has passed its synchroniser, as the restart timing below explains.
 
 ### Supply sensitivity
 
@@ -102,7 +102,7 @@ The plan budgets both blocks at tt only. nocdrv at ff exceeds its tt budget by 4
 
 ## Boost and hold timing
 
-The counter's hold rises on the len-th falling clock edge after rst_n rises, so the boost lasts len periods (5 us each) for len from 3 to 1023. len 1 and 2 take three periods, because the reset synchroniser needs them. With len = 0 the pump holds from power-up and through reset. rst_n low keeps the pump in boost and restarts the interval at its release. hold stays set until rst_n falls.
+The counter's hold rises on the len-th falling clock edge after rst_n rises, so the boost lasts len periods (5 us each) for len from 3 to 1023. len 1 and 2 take three periods, because the reset synchroniser needs them. With len = 0 the pump holds from power-up and through reset. rst_n low keeps the pump in boost and restarts the interval at its release. hold stays set until rst_n falls. This needs en high for at least two falling clock edges before rst_n rises. Otherwise the interval lasts len periods of the gated pump clock, as the restart timing under Power-down describes.
 
 ![Pump output](pump_output.png)
 
