@@ -1,6 +1,6 @@
 # robustbiaspump datasheet
 
-robustbiaspump is a bias generator for a capacitive MEMS sensor on SKY130. It pumps the 3.3 V supply to a boost level of 8.8 V to 12.0 V into the sensor (10 pF in parallel with 10 nA) for a programmable number of clock periods, then drops to a hold level of about 0.73 of that. It draws about 0.57 uA in boost and 0.50 uA in hold. You set the boost interval with the static len pins and start it by releasing rst_n. Pulling en low stops the pump and discharges the sensor to ground.
+robustbiaspump is a bias generator for a capacitive MEMS sensor on SKY130. It pumps the 3.3 V supply to a boost level of 8.8 V to 12.0 V into the sensor (10 pF in parallel with 10 nA) for a programmable number of clock periods, then drops to a hold level of about 0.73 of that. It draws about 0.57 uA in boost and 0.51 uA in hold. You set the boost interval with the static len pins and start it by releasing rst_n. Pulling en low stops the pump and discharges the sensor to ground.
 
 The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS clamps the first pump node to vss and the first stage's clock stops, so three stages remain. A counter in the 1.8 V domain sets the interval and gates the pump clock with en, and three level shifters carry the gated clock, the counter's hold output and its discharge output into the 3.3 V domain. A cascode switch from out to vss (discharge) drains the output and the chain while en is low.
 
