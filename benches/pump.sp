@@ -142,7 +142,7 @@ print settle_periods
 * resolve, while node 1 still sits at vss.
 meas tran boost_gate_v find v(xdut.xcore.switch_gate) at=$&t_release
 meas tran t_switch when v(xdut.xcore.switch_gate)=$supply_threshold rise=last
-* Read node 1 at the crossing itself, because $&t_switch carries only seven digits, a few ns on a
+* Read node 1 at the crossing itself, because $&t_switch carries only six digits, 1 ns on a
 * 2.5 ms time, while node 1 falls with phi1s.
 meas tran switch_node1_v find v(xdut.n1) when v(xdut.xcore.switch_gate)=$supply_threshold rise=last
 let switch_error_periods = (t_switch - t_release)/$clock_period - 500

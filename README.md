@@ -39,7 +39,7 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises (len
 
 ## Results
 
-The figures below come from the run of `.ci/run` on commit CICOMMIT (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, the extracted ls_up and the extracted discharge switch. No row of the specification runs on a schematic, and signoff's table marks none of them so. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V. That run of `.ci/run` took CIWALL on eight cores.
+The figures below come from the run of `.ci/run` on commit 3f9f555 (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, the extracted ls_up and the extracted discharge switch. No row of the specification runs on a schematic, and signoff's table marks none of them so. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V. That run of `.ci/run` took 1580 s (26.3 minutes) on eight cores.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -88,17 +88,17 @@ The pump bench also prints figures that no row bounds, from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Boost drift over the last 50 periods before the change (drift_mv) | 0.69 mV | 0.28 mV | 1.35 mV |
+| Boost drift over the last 50 periods before the change (drift_mv) | 0.71 mV | 0.30 mV | 1.41 mV |
 | Node 1's lowest level in boost (node1_low_v) | -0.39 V | -0.50 V | -0.26 V |
-| Node 1's deep n-well junction, mean forward current (dnw1_na) | 3.5 nA | 1.4 nA | 6.4 nA |
+| Node 1's deep n-well junction, mean forward current (dnw1_na) | 3.5 nA | 1.4 nA | 6.5 nA |
 | Node 1 in hold, highest level (hold_node1_v) | 10.7 mV | 8.1 mV | 13.5 mV |
 | Bypass gate at the release of rst_n in the hold run (hold_gate_v) | 3.30 V | 3.00 V | 3.60 V |
-| Node 1 when the switch closes (switch_node1_v) | -45 mV | -211 mV | -16 mV |
-| Shortest phi1s high pulse, boost and reset runs (phi1s_min_pulse_periods) | 0.492 | 0.490 | 0.493 |
-| Switch opening after phi1 falls, reset run (reset_open_lag_ns) | 1.2 ns | 1.4 ns | 1.0 ns |
+| Node 1 when the switch closes (switch_node1_v) | -190 mV | -258 mV | -114 mV |
+| Shortest phi1s high pulse, boost and reset runs (phi1s_min_pulse_periods) | 0.490 | 0.489 | 0.491 |
+| Switch opening after phi1 falls, reset run (reset_open_lag_ns) | 1.1 ns | 1.3 ns | 1.1 ns |
 | Worst unit of C3 and of C4 over the rating (stack3_unit_ratio, stack4_unit_ratio) | 0.514, 0.526 | 0.430, 0.445 | 0.605, 0.616 |
 
-The stress figure at ff is set by D4's deep n-well junction (12.4 V of its 16.3 V). Node 1 in hold reaches 10.7 mV at tt: phi1 keeps running in hold, and its rising edge lifts the resting phi1s by about 17 mV through their drawn coupling, which C1 carries onto node 1 until the switch pulls it back. The crossings of supply, temperature and passives that the corners leave out are in doc/crossings.md, and the layouts are pictured below.
+The stress figure at ff is set by the off discharge switch's upper device (8.40 V from drain to gate of its 10.5 V), and D4's deep n-well junction follows it (12.4 V of its 16.3 V). Node 1 when the switch closes is now read at the switch gate's crossing itself, where the bench had read it at a time rounded to six digits, which put it 0.7 ns early on node 1's falling edge at tt (2.29 V). Node 1 in hold reaches 10.7 mV at tt: phi1 keeps running in hold, and its rising edge lifts the resting phi1s by about 17 mV through their drawn coupling, which C1 carries onto node 1 until the switch pulls it back. The crossings of supply, temperature and passives that the corners leave out are in doc/crossings.md, and the layouts are pictured below.
 
 ![pump_core layout](doc/pump_core_layout.png)
 
@@ -151,7 +151,7 @@ A bench that instantiates pump sets its parameters as usual. The testbench model
 
 model/run_model.py builds and runs the testbench for the scripts and the tests, and raises on a failed compile, a missing or unparsed line, or an echoed value that differs from the one sent. tests/test_model.py checks the boost and hold levels against the formulas within 5 mV at a_k = 1 and 0.9 with equal drops of 0.5 V, and with four different a_k and VD0 = 0.3 V.
 
-The model bench also runs the model and its own pump_core boost run from the same start, ck's first rising edge with every node at 0 V, and prints the periods that each takes to reach 90 % of its boost level (model_settle_periods, transistor_settle_periods). In the run of `.ci/run` on commit CICOMMIT they are 83.5 and 84.5 at ss, 90.5 and 90.6 at tt, and 98.5 and 97.8 at ff.
+The model bench also runs the model and its own pump_core boost run from the same start, ck's first rising edge with every node at 0 V, and prints the periods that each takes to reach 90 % of its boost level (model_settle_periods, transistor_settle_periods). In the run of `.ci/run` on commit 3f9f555 they are 83.5 and 84.5 at ss, 90.5 and 90.6 at tt, and 98.5 and 97.8 at ff.
 
 `make model-fall` and `make model-sweep` take the parameters from the model bench at CORNER (default tt_27C_3v3), which prints a1 to a4, c_pf, vd0_v, vd_v, vp_v, cl_pf and io_na into build/model/CORNER/spec/model/CORNER/command.log.
 

@@ -44,7 +44,7 @@ The corners below tie process, supply and temperature together: ss at 3.0 V and 
 
 ## Electrical characteristics
 
-The transistor figures come from the extracted pump_core, the extracted level shifters and the extracted discharge switch, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit CICOMMIT. The model figures come from the model bench in the same run (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
+The transistor figures come from the extracted pump_core, the extracted level shifters and the extracted discharge switch, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit 3f9f555. The model figures come from the model bench in the same run (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
 
 | Parameter | ss | tt | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises, so 
 
 ![Pump output](pump_output.png)
 
-The plot shows the pump bench at tt on the extracted core and level shifters (`signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0` on commit a72509a, plotted by measure/plot_output.py as `make datasheet-plots` does). The boost run holds after 500 periods, and the hold run starts in hold.
+The plot shows the pump bench at tt on the extracted core and level shifters (the pump bench's tt run in `.ci/run` on commit 3f9f555, plotted by measure/plot_output.py as `make datasheet-plots` does from `signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0`). The boost run holds after 500 periods, and the hold run starts in hold.
 
 After hold rises, only the load current discharges the output capacitance, so the output falls along a straight line at Io/CL, 1 mV/us. At tt the model puts the fall from 10.34 V to within 1 % of the 7.56 V hold level at 721 periods (3.6 ms) after hold rises (`make model-fall CORNER=tt_27C_3v3`, model). If the boost interval is too short for the output to settle, the output at the change is lower, as the right-hand curve below shows.
 
