@@ -127,7 +127,7 @@ en enters a synchroniser that en low clears at once, so discharge rises within a
 
 ### Power-down figures
 
-The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 400 periods, drops en for about 200 us with the clock running, changes len to 3 while en is low, and raises en 0.25 T after a falling clock edge. It runs until the bypass engages. Its second run drops en 0.25 T into a high clock half and stops clk high in the same period. The figures below come from `signoff sim signoff/robustbiaspump.toml powerdown --corner CORNER --samples 0` on commit 46f1a96, on the extracted pump_core, ls_up and discharge.
+The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 400 periods, drops en for about 200 us with the clock running, changes len to 3 while en is low, and raises en 0.25 T after a falling clock edge. It runs until the bypass engages. Its second run drops en 0.25 T into a high clock half and stops clk high in the same period. The figures below come from the power-down bench in the run of `.ci/run` on commit 3f9f555 (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, ls_up and discharge. `signoff sim signoff/robustbiaspump.toml powerdown --corner CORNER --samples 0` runs one corner.
 
 | Figure | ss | tt | ff | Limit |
 |---|---|---|---|---|
@@ -138,11 +138,11 @@ The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 
 | Worst device voltage over its rating, whole run | 0.658 | 0.764 | 0.877 | at most 1.0 at ff |
 | Bypass engagement after the restart, from the gated clock's first rise, less len | -0.500 periods | -0.501 periods | -0.501 periods | -1 to +1 |
 
-The worst stress at every corner is the upper discharge device's drain to source and to body as en falls (9.21 V of 10.5 V at ff). The off switch leaks 15.4 pA into out at 12.0 V at ff (signoff/discharge.toml, extracted), 0.15 % of the sensor's 10 nA. With en low, pump_core's phases rest within 5.4 mV of vss and no transfer diode or balance element sees more than 11.6 mV of forward bias (benches/core_down.sp at ff, extracted, with ck stopped low, stopped high and running).
+The worst stress at every corner is the upper discharge device's drain to source and to body as en falls (9.21 V of 10.5 V at ff). The off switch leaks 15.4 pA into out at 12.0 V at ff (signoff/discharge.toml in the same CI run, extracted), 0.15 % of the sensor's 10 nA. With en low, pump_core's phases rest within 5.4 mV of vss and no transfer diode or balance element sees more than 11.6 mV of forward bias (benches/core_down.sp at ff in the same CI run, extracted, with ck stopped low, stopped high and running).
 
 ![Power-down](powerdown_output.png)
 
-The plot shows the power-down bench's first run at tt (extracted, plotted by measure/plot_powerdown.py as `make datasheet-plots` does). pd is high for the first two clock periods after power-up, while the synchroniser waits for its clock edges.
+The plot shows the power-down bench's first run at tt in the same run (extracted, plotted by measure/plot_powerdown.py as `make datasheet-plots` does). pd is high for the first two clock periods after power-up, while the synchroniser waits for its clock edges.
 
 ### Restart timing
 
