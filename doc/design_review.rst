@@ -106,12 +106,12 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - With the clock stopped low, nocdrv held phi2 at vdd. Each balance element's p-well is on its lower plate, so with out discharged phi2 forward-biased B4A, B4B, B4C and D4 in a string into out. A clock stopped high did the same through phi1, B3A, B3B, D3 and D4.
      - serious
      - pump_core takes the shifted discharge signal as its port pd. Each of nocdrv's phase gates is a three-input NOR with pd, so both phases rest low, and phi1s, phi1 ANDed with the latched hold, rests low with phi1 in either state of the bypass latch. pump_core is redrawn with pd.
-     - benches/core_down.sp on the extracted core, with ck stopped low, stopped high, running, and stopped low with hold high: rows powerdown_phases (5.4 mV at ff) and powerdown_forward_bias (11.6 mV at ff). The core as drawn before drew 12.0 uA at ff with ck stopped low, with 0.60 V on each junction. Row powerdown_current of the power-down bench, from a transient with the clock running: 3.18 nA at ff, 85 C, 3.6 V (``signoff sim``).
+     - benches/core_down.sp on the extracted core, with ck stopped low, stopped high, running, and stopped low with hold high: rows powerdown_phases (5.4 mV at ff) and powerdown_forward_bias (11.6 mV at ff). The core as drawn before drew 12.0 uA at ff with ck stopped low, with 0.60 V on each junction. Row powerdown_current of the power-down bench, from a transient with the clock running: 3.18 nA at ff, 85 C, 3.6 V (``.ci/run`` on commit 3f9f555).
    * - R19
      - At ff, 85 C, 3.6 V with en falling in steady boost at 12.0 V, a strong lower device would pull the cascode's middle node to about 0.9 V, leaving 11.1 V on the upper device (1.06 of its 10.5 V).
      - serious
      - The lower device is 0.42/12, a sink of 9.4 uA at ff and 6.5 uA at ss, so the middle node stays near vdd less a threshold. The power-down bench discharges from a settled boost with len = 500.
-     - Row powerdown_stress at ff over the power-down bench's two runs: 0.877, set by the upper discharge device's drain at 9.21 V as en falls (``signoff sim``). Row powerdown_discharge: 17.9, 17.4 and 17.7 us at ss, tt and ff against 200 us. Row off_leakage of signoff/discharge.toml: 15.4 pA at ff.
+     - Row powerdown_stress at ff over the power-down bench's two runs: 0.877, set by the upper discharge device's drain at 9.21 V as en falls (``.ci/run`` on commit 3f9f555). Row powerdown_discharge: 17.9, 17.4 and 17.7 us at ss, tt and ff against 200 us. Row off_leakage of signoff/discharge.toml: 15.4 pA at ff.
    * - R20
      - The host drops en and stops clk within one period. A synchroniser on clk alone never sees en low, discharge never rises, and the output stalls.
      - serious
