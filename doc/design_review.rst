@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The counter counted from the end of its reset synchroniser and set hold half a period later. With len = 500 and rst_n released at 10.25 T the bypass gate crossed vdd/2 at 512.53 T, a switch error of +2.28 periods.
      - serious
      - The synchroniser's edges count as boost periods. hold rises on the len-th falling clock edge after rst_n rises.
-     - Rows function_typical and function of the pump bench: -0.25 periods at tt, ss and ff. The counter's own bench at len = 0, 1, 2, 3, 500 and 1023 belongs to the counter's later step and is on the pending list.
+     - Rows function_typical and function of the pump bench: -0.25 periods at tt, ss and ff, and +0.75 periods since the counter took en, because the bench releases rst_n before en has passed its synchroniser (R21). The counter's own bench at len = 0, 1, 2, 3, 500 and 1023, with en high before the release, holds hold to the len-th falling edge after rst_n rises.
    * - R2
      - rst_n low cleared hold, so a len = 0 run boosted through reset. After a 100-period reset the hold run ended at a ratio of 0.756, and a long reset gave the sensor the full boost.
      - serious
