@@ -46,7 +46,7 @@ $(GDS): $(LAYOUT_SRC)
 $(LS_UP_GDS): layout/ls_up.py layout/common.py
 	$(LAYOUT_PYTHON) layout/ls_up.py $@
 
-$(DISCHARGE_GDS): layout/discharge.py layout/common.py
+$(DISCHARGE_GDS): layout/discharge.py layout/diode_row.py layout/common.py
 	$(LAYOUT_PYTHON) layout/discharge.py $@
 
 # pictures of the drawn core, level shifter and discharge switch for the docs

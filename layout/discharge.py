@@ -1,13 +1,11 @@
 """discharge layout"""
 
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import box, label, new_layout  # noqa: E402
-
-GRID = 0.005
+from diode_row import cuts, frame, frame_cuts, mcon, snap  # noqa: E402
 
 # island, as the pump core's
 WELL = 6.0
@@ -26,47 +24,6 @@ LOWER_TO_WELL = 3.0
 TAP_BELOW = 1.6
 ISLAND_X = 11.8
 PORTS = "out mid pd vdd vss"
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def frame(cell, name, x1, y1, x2, y2, width):
-    """Draw a rectangular ring of the given width inside the box"""
-    box(cell, name, x1, y1, x2, y1 + width)
-    box(cell, name, x1, y2 - width, x2, y2)
-    box(cell, name, x1, y1, x1 + width, y2)
-    box(cell, name, x2 - width, y1, x2, y2)
-
-
-def cuts(cell, name, x1, y1, x2, y2, size=CUT, pitch=0.5):
-    """Fill a box with square cuts, centred both ways"""
-    nx = max(1, int(math.floor((x2 - x1 - size) / pitch + 1e-6)) + 1)
-    ny = max(1, int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1)
-    left = snap(x1 + (x2 - x1 - size - (nx - 1) * pitch) / 2)
-    bottom = snap(y1 + (y2 - y1 - size - (ny - 1) * pitch) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x = left + i * pitch
-            y = bottom + j * pitch
-            box(cell, name, x, y, x + size, y + size)
-
-
-def frame_cuts(cell, name, x1, y1, x2, y2, offset):
-    """Place cuts on a ring's centre line, offset in from its outer edge"""
-    half = CUT / 2
-    a, b = x1 + offset, x2 - offset
-    c, d = y1 + offset, y2 - offset
-    cuts(cell, name, a - half, c - half, b + half, c + half)
-    cuts(cell, name, a - half, d - half, b + half, d + half)
-    cuts(cell, name, a - half, c + half + 0.33, a + half, d - half - 0.33)
-    cuts(cell, name, b - half, c + half + 0.33, b + half, d - half - 0.33)
-
-
-def mcon(cell, x, y):
-    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, "met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def wire(cell, x1, y1, x2, y2, width=0.29):
