@@ -256,3 +256,15 @@ def kit_devices(netlist, within):
     if not instances:
         raise NetlistError(f"no instance of {within} at or below the top level")
     return devices, ideals
+
+
+def run_devices(folder, within):
+    """Read a run folder's deck and cells, and return the deck's path, the kit devices under
+    `within` and their models, reporting what was found."""
+    deck = Path(folder) / "run.sp"
+    print(f"reading {deck.name} and cells.spice in {folder}")
+    devices, ideals = kit_devices(read_netlist([deck, Path(folder) / "cells.spice"]), within)
+    models = sorted({device.model for device in devices})
+    print(f"found {len(devices)} kit devices of {len(models)} models under {within}, "
+          f"and {len(ideals)} ideal C and R elements without a rating")
+    return deck, devices, models

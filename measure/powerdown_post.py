@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError, run_folder
-from measure.netlist import kit_devices, param_value, read_netlist, read_params
+from measure.netlist import param_value, read_params, run_devices
 from measure.pulses import crossings
 from measure.rawfile import read_raw
 from measure.stress import rating_lines, stress_in_run, worst_stresses
@@ -102,13 +102,7 @@ def main():
     folder = run_folder()
 
     # read the deck and list the devices under check
-    deck = folder / "run.sp"
-    print(f"reading {deck.name} and cells.spice in {folder}")
-    netlist = read_netlist([deck, folder / "cells.spice"])
-    devices, ideals = kit_devices(netlist, CIRCUIT)
-    models = sorted({device.model for device in devices})
-    print(f"found {len(devices)} kit devices of {len(models)} models under {CIRCUIT}, "
-          f"and {len(ideals)} ideal C and R elements without a rating")
+    deck, devices, models = run_devices(folder, CIRCUIT)
     params = read_params(deck)
     vdd = param_value(params, "vdd")
     vlogic = param_value(params, "vlogic")

@@ -3,7 +3,7 @@
 import sys
 
 from measure import MeasureError, run_folder
-from measure.netlist import kit_devices, param_value, read_netlist, read_params
+from measure.netlist import param_value, read_params, run_devices
 from measure.pulses import PulseError, shortest_high_pulse
 from measure.rawfile import read_raw
 from measure.stress import rating_lines, stress_in_run, worst_stresses, worst_touching
@@ -22,14 +22,8 @@ def main():
     folder = run_folder()
 
     # read the deck and list the devices under check
-    deck = folder / "run.sp"
-    print(f"reading {deck.name} and cells.spice in {folder}")
-    netlist = read_netlist([deck, folder / "cells.spice"])
-    devices, ideals = kit_devices(netlist, CIRCUIT)
-    models = sorted({device.model for device in devices})
+    deck, devices, models = run_devices(folder, CIRCUIT)
     ratings = rating_lines(models)
-    print(f"found {len(devices)} kit devices of {len(models)} models under {CIRCUIT}, "
-          f"and {len(ideals)} ideal C and R elements without a rating")
     vdd = param_value(read_params(deck), "vdd")
     print(f"supply {vdd:g} V, clock threshold {vdd / 2:g} V")
 
