@@ -14,11 +14,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
 
-def run_folder(out):
-    """The only corner folder of a `signoff sim --out` run of the pump bench"""
-    folders = sorted(path.parent for path in Path(out).glob("spec/pump/*/boost.raw"))
+def run_folder(out, bench="pump", raw="boost.raw"):
+    """The only corner folder of a `signoff sim --out` run of one bench"""
+    folders = sorted(path.parent for path in Path(out).glob(f"spec/{bench}/*/{raw}"))
     if len(folders) != 1:
-        raise SystemExit(f"plot_output: expected one pump run under {out}, found {len(folders)}")
+        raise SystemExit(f"expected one {bench} run under {out}, found {len(folders)}")
     return folders[0]
 
 
