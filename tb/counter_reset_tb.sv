@@ -79,6 +79,18 @@ module counter_reset_tb;
         #(offset);
     endtask
 
+    // Drop en at each offset after a rising edge and raise it at the offsets in reverse
+    task automatic sweep_en();
+        foreach (en_offsets[phase]) begin
+            after_rising(en_offsets[phase]);
+            en = 1'b0;
+            repeat (EN_LOW_CYCLES) @(posedge clk);
+            after_rising(en_offsets[EN_PHASES - 1 - phase]);
+            en = 1'b1;
+            repeat (EN_HIGH_CYCLES) @(posedge clk);
+        end
+    endtask
+
     initial begin
         // Assert rst_n from an unreset state
         #(2.3 * PERIOD);
@@ -106,27 +118,13 @@ module counter_reset_tb;
         repeat (SECOND_RUN_CYCLES) @(posedge clk);
 
         // Drop and raise en at each offset with rst_n high
-        foreach (en_offsets[phase]) begin
-            after_rising(en_offsets[phase]);
-            en = 1'b0;
-            repeat (EN_LOW_CYCLES) @(posedge clk);
-            after_rising(en_offsets[EN_PHASES - 1 - phase]);
-            en = 1'b1;
-            repeat (EN_HIGH_CYCLES) @(posedge clk);
-        end
+        sweep_en();
         $display("en dropped and raised at %0d phases with rst_n high", EN_PHASES);
 
         // The same with rst_n low, then release it
         after_rising(0.2 * PERIOD);
         rst_n = 1'b0;
-        foreach (en_offsets[phase]) begin
-            after_rising(en_offsets[phase]);
-            en = 1'b0;
-            repeat (EN_LOW_CYCLES) @(posedge clk);
-            after_rising(en_offsets[EN_PHASES - 1 - phase]);
-            en = 1'b1;
-            repeat (EN_HIGH_CYCLES) @(posedge clk);
-        end
+        sweep_en();
         after_rising(0.3 * PERIOD);
         rst_n = 1'b1;
         $display("en dropped and raised at %0d phases with rst_n low, rst_n released at %0.3f us",
