@@ -99,7 +99,7 @@ def bar(cell, x1, x2, y):
     box(cell, "met1", x1, y - 0.145, x2, y + 0.145)
 
 
-def hv_nfet(cell, x, y, width, length, gate_below=False):
+def hv_nfet(cell, x, y, width, length, gate_below=False, source_li=False):
     """Draw a g5v0d10v5 nfet, diffusion lower-left at (x, y), source on the left.
 
     Returns the source and drain contact columns' x, the gate contact's x and its
@@ -108,7 +108,7 @@ def hv_nfet(cell, x, y, width, length, gate_below=False):
     x2 = x + 2 * SD + length
     g1 = x + SD
     g2 = g1 + length
-    gate_x = (g1 + g2) / 2
+    gate_x = snap((g1 + g2) / 2)
     box(cell, "diff", x, y, x2, y + width)
     box(cell, "nsdm", x - 0.125, y - 0.125, x2 + 0.125, y + width + 0.125)
     box(cell, "hvntm", x - 0.185, y - 0.185, x2 + 0.185, y + width + 0.185)
@@ -123,12 +123,13 @@ def hv_nfet(cell, x, y, width, length, gate_below=False):
     box(cell, "licon", gate_x - 0.085, head, gate_x + 0.085, head + CUT)
     box(cell, "npc", gate_x - 0.185, head - 0.1, gate_x + 0.185, head + CUT + 0.1)
 
-    # contact source and drain
+    # contact source and drain, each under an li column where source_li is set, else the drain only
     source_x = x + 0.06
     drain_x = x2 - 0.06 - CUT
     for column in (source_x, drain_x):
         cuts(cell, "licon", column, y + 0.06, column + CUT, y + width - 0.06, pitch=0.34)
-    box(cell, "li", drain_x, y - 0.005, drain_x + CUT, y + width + 0.005)
+    for column in (source_x, drain_x) if source_li else (drain_x,):
+        box(cell, "li", column, y - 0.005, column + CUT, y + width + 0.005)
     return source_x, drain_x, gate_x, head
 
 

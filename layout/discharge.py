@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import box, label, new_layout  # noqa: E402
-from diode_row import cuts, frame, frame_cuts, mcon, snap  # noqa: E402
+from diode_row import cuts, frame, frame_cuts, hv_nfet, mcon, snap  # noqa: E402
 
 # island, as the pump core's
 WELL = 6.0
@@ -30,41 +30,6 @@ def wire(cell, x1, y1, x2, y2, width=0.29):
     """Run met1 between two points, horizontal or vertical"""
     half = width / 2
     box(cell, "met1", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-# devices
-
-def hv_nfet(cell, x, y, width, length, gate_below=False):
-    """Draw a g5v0d10v5 nfet, diffusion lower-left at (x, y), source on the left
-
-    Returns the source and drain contact columns' left x, the gate's x and the
-    gate contact's lower y.
-    """
-    x2 = x + 2 * SD + length
-    g1 = x + SD
-    g2 = g1 + length
-    gate_x = snap((g1 + g2) / 2)
-    box(cell, "diff", x, y, x2, y + width)
-    box(cell, "nsdm", x - 0.125, y - 0.125, x2 + 0.125, y + width + 0.125)
-    box(cell, "hvntm", x - 0.185, y - 0.185, x2 + 0.185, y + width + 0.185)
-
-    # gate and its contact head, 0.19 off the diffusion
-    if gate_below:
-        head = y - 0.19 - CUT
-        box(cell, "poly", g1, head - 0.08, g2, y + width + 0.13)
-    else:
-        head = y + width + 0.19
-        box(cell, "poly", g1, y - 0.13, g2, head + CUT + 0.08)
-    box(cell, "licon", gate_x - 0.085, head, gate_x + 0.085, head + CUT)
-    box(cell, "npc", gate_x - 0.185, head - 0.1, gate_x + 0.185, head + CUT + 0.1)
-
-    # source and drain contacts, each under an li column
-    source_x = x + 0.06
-    drain_x = x2 - 0.06 - CUT
-    for column in (source_x, drain_x):
-        cuts(cell, "licon", column, y + 0.06, column + CUT, y + width - 0.06, pitch=0.34)
-        box(cell, "li", column, y - 0.005, column + CUT, y + width + 0.005)
-    return source_x, drain_x, gate_x, head
 
 
 def island(cell, x0, y0):
@@ -93,7 +58,7 @@ def island(cell, x0, y0):
 
     # upper device in the middle, gate contact above
     x = snap(x0 + s / 2 - (2 * SD + UPPER[1]) / 2)
-    source_x, drain_x, gate_x, head = hv_nfet(cell, x, y0 + 2.2, *UPPER)
+    source_x, drain_x, gate_x, head = hv_nfet(cell, x, y0 + 2.2, *UPPER, source_li=True)
 
     # source down to the p-well tap
     box(cell, "li", source_x, y0 + 1.245, source_x + CUT, y0 + 2.2)
@@ -127,7 +92,7 @@ def draw_discharge(layout):
 
     # lower device, drain end under the island's mid landing
     lower_x = snap(mid[0] + 0.2 - (2 * SD + LOWER[1]))
-    source_x, drain_x, gate_x, head = hv_nfet(cell, lower_x, lower_y, *LOWER, gate_below=True)
+    source_x, drain_x, gate_x, head = hv_nfet(cell, lower_x, lower_y, *LOWER, gate_below=True, source_li=True)
 
     # vss tap strip in the substrate, source strapped down to it
     tap_left, tap_right = MARGIN, snap(lower_x + 2 * SD + LOWER[1] + 0.5)
