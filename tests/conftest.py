@@ -25,9 +25,29 @@ def write_raw(path, columns, flags="real", plotname="Transient Analysis"):
     return path
 
 
+def break_folder(folder, change):
+    """Garble one file of a run folder: ("delete", name), ("cut", name) drops its last
+    100 bytes, ("replace", name, old, new) replaces bytes."""
+    kind, name, *rest = change
+    path = folder / name
+    if kind == "delete":
+        path.unlink()
+    elif kind == "cut":
+        path.write_bytes(path.read_bytes()[:-100])
+    elif kind == "replace":
+        path.write_bytes(path.read_bytes().replace(*rest))
+    else:
+        raise ValueError(f"unknown change {kind}")
+
+
 @pytest.fixture
 def raw_writer():
     return write_raw
+
+
+@pytest.fixture
+def folder_breaker():
+    return break_folder
 
 
 @pytest.fixture

@@ -249,16 +249,9 @@ def test_figures(tmp_path, raw_writer):
     (("replace", "run.sp", b"period=5u", b"period={cycle}"), "cannot evaluate .param period"),
     (("delete", "cells.spice"), r"cells\.spice: cannot read the netlist"),
 ])
-def test_failures(tmp_path, raw_writer, change, message):
+def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
     folder = write_run_folder(tmp_path, raw_writer)
-    kind, name, *rest = change
-    path = folder / name
-    if kind == "delete":
-        path.unlink()
-    elif kind == "cut":
-        path.write_bytes(path.read_bytes()[:-100])
-    else:
-        path.write_bytes(path.read_bytes().replace(*rest))
+    folder_breaker(folder, change)
     result = run_post(folder)
     assert result.returncode != 0
     assert re.search(message, result.stderr), result.stderr

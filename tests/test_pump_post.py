@@ -93,30 +93,19 @@ def test_figures(tmp_path, raw_writer, boost_peak, hold_peak, expected):
     assert any(re.match(r"found 11 kit devices of 5 models under robustbiaspump", line) for line in lines)
 
 
-def break_folder(folder, change):
-    kind, name, *rest = change
-    path = folder / name
-    if kind == "delete":
-        path.unlink()
-    elif kind == "replace":
-        path.write_text(path.read_text().replace(*rest))
-    elif kind == "cut":
-        path.write_bytes(path.read_bytes()[:-100])
-
-
 @pytest.mark.parametrize("change, message", [
     (("delete", "reset.raw"), r"reset\.raw: cannot read the raw file"),
     (("cut", "hold.raw"), r"hold\.raw: truncated"),
     (("delete", "cells.spice"), r"cells\.spice: cannot read the netlist"),
-    (("replace", "cells.spice", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_05v0_nvt"),
+    (("replace", "cells.spice", b"sky130_fd_pr__nfet_01v8", b"sky130_fd_pr__nfet_05v0_nvt"),
      "nfet_05v0_nvt has no row in the rating table"),
-    (("replace", "cells.spice", "nocdrv\n", "nocdrv_old\n"), "xdrv uses nocdrv_old, neither a subcircuit"),
-    (("replace", "run.sp", ".PARAM VDD = 3.6", ".param vdd={vcorner}"), "cannot evaluate .param vdd"),
-    (("replace", "cells.spice", "XC1 n1 phi1s", "XC1 n1 phi2s"), r"boost\.raw: node xdut\.xcore\.phi2s is not among"),
+    (("replace", "cells.spice", b"nocdrv\n", b"nocdrv_old\n"), "xdrv uses nocdrv_old, neither a subcircuit"),
+    (("replace", "run.sp", b".PARAM VDD = 3.6", b".param vdd={vcorner}"), "cannot evaluate .param vdd"),
+    (("replace", "cells.spice", b"XC1 n1 phi1s", b"XC1 n1 phi2s"), r"boost\.raw: node xdut\.xcore\.phi2s is not among"),
 ])
-def test_failures(tmp_path, raw_writer, change, message):
+def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
     folder = write_run_folder(tmp_path, raw_writer)
-    break_folder(folder, change)
+    folder_breaker(folder, change)
     result = run_post(folder)
     assert result.returncode != 0
     assert re.search(message, result.stderr), result.stderr
