@@ -133,12 +133,11 @@ def hv_nfet(cell, x, y, width, length, gate_below=False, source_li=False):
     return source_x, drain_x, gate_x, head
 
 
-def island(cell, x0, y0, length):
-    """Draw an nfet diode in its own deep n-well, the well's lower-left at (x0, y0).
+def island_wells(cell, x0, y0):
+    """Draw a deep n-well island, its lower-left at (x0, y0), without its device.
 
-    Gate, source, p-well tap and n-well ring are the anode, all in li. Returns the
-    met1 landing of the anode on the left side of the ring and that of the cathode
-    (the drain), from which a met1 bar can leave to the right.
+    The deep n-well, the n-well ring with its n+ tap in li, and the p-well tap's
+    diffusion and contacts near the bottom, whose li strap the caller draws.
     """
     s = WELL
     box(cell, "dnwell", x0, y0, x0 + s, y0 + s)
@@ -151,10 +150,23 @@ def island(cell, x0, y0, length):
     frame(cell, "li", x0 - 0.03, y0 - 0.03, x0 + s + 0.03, y0 + s + 0.03, 0.33)
     frame_cuts(cell, "licon", x0 - 0.07, y0 - 0.07, x0 + s + 0.07, y0 + s + 0.07, 0.205)
 
-    # p-well tap, strapped in li to both sides of the ring
+    # p-well tap
     box(cell, "tap", x0 + 1.2, y0 + 1.2, x0 + s - 1.2, y0 + 1.61)
     box(cell, "psdm", x0 + 1.075, y0 + 1.075, x0 + s - 1.075, y0 + 1.735)
     cuts(cell, "licon", x0 + 1.32, y0 + 1.32, x0 + s - 1.32, y0 + 1.49)
+
+
+def island(cell, x0, y0, length):
+    """Draw an nfet diode in its own deep n-well, the well's lower-left at (x0, y0).
+
+    Gate, source, p-well tap and n-well ring are the anode, all in li. Returns the
+    met1 landing of the anode on the left side of the ring and that of the cathode
+    (the drain), from which a met1 bar can leave to the right.
+    """
+    s = WELL
+    island_wells(cell, x0, y0)
+
+    # p-well tap, strapped in li to both sides of the ring
     box(cell, "li", x0 - 0.03, y0 + 1.245, x0 + s + 0.03, y0 + 1.575)
 
     # place the device in the middle

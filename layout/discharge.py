@@ -5,18 +5,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import box, label, new_layout  # noqa: E402
-from diode_row import cuts, frame, frame_cuts, hv_nfet, mcon, snap  # noqa: E402
-
-# island, as the pump core's
-WELL = 6.0
-WELL_OUT = 0.4
-WELL_IN = 1.03
+from diode_row import CUT, SD, WELL, WELL_OUT, cuts, hv_nfet, island_wells, mcon, snap  # noqa: E402
 
 # devices: W, L
 UPPER = (1.0, 1.0)
 LOWER = (0.42, 12.0)
-SD = 0.29
-CUT = 0.17
 
 # placement
 MARGIN = 1.0
@@ -40,20 +33,9 @@ def island(cell, x0, y0):
     p-well tap and the drain's landing.
     """
     s = WELL
-    box(cell, "dnwell", x0, y0, x0 + s, y0 + s)
+    island_wells(cell, x0, y0)
 
-    # n-well ring and its n+ tap, on vdd
-    frame(cell, "nwell", x0 - WELL_OUT, y0 - WELL_OUT, x0 + s + WELL_OUT, y0 + s + WELL_OUT,
-          WELL_OUT + WELL_IN)
-    frame(cell, "tap", x0 - 0.07, y0 - 0.07, x0 + s + 0.07, y0 + s + 0.07, 0.41)
-    frame(cell, "nsdm", x0 - 0.195, y0 - 0.195, x0 + s + 0.195, y0 + s + 0.195, 0.66)
-    frame(cell, "li", x0 - 0.03, y0 - 0.03, x0 + s + 0.03, y0 + s + 0.03, 0.33)
-    frame_cuts(cell, "licon", x0 - 0.07, y0 - 0.07, x0 + s + 0.07, y0 + s + 0.07, 0.205)
-
-    # p-well tap on mid, clear of the ring
-    box(cell, "tap", x0 + 1.2, y0 + 1.2, x0 + s - 1.2, y0 + 1.61)
-    box(cell, "psdm", x0 + 1.075, y0 + 1.075, x0 + s - 1.075, y0 + 1.735)
-    cuts(cell, "licon", x0 + 1.32, y0 + 1.32, x0 + s - 1.32, y0 + 1.49)
+    # p-well tap's li on mid, clear of the ring, which is on vdd
     box(cell, "li", x0 + 1.2, y0 + 1.245, x0 + s - 1.2, y0 + 1.575)
 
     # upper device in the middle, gate contact above
