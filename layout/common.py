@@ -1,5 +1,8 @@
 """SKY130 layers and small drawing helpers"""
 
+import os
+import sys
+
 import klayout.db as kdb
 
 # GDS layer, datatype
@@ -38,3 +41,17 @@ def label(cell, name, text, x, y):
     """Place a text label in um on a label layer"""
     cell.shapes(layer(cell.layout(), name)).insert(
         kdb.DText(text, kdb.DTrans(kdb.DVector(x, y))))
+
+
+def write_cell(name, draw):
+    """Draw one cell with draw(layout) and write it to the GDS path given as the first
+    argument, build/gds/<name>.gds without one, printing its size"""
+    out = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{name}.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    print(f"drawing {name}")
+    layout = new_layout()
+    cell = draw(layout)
+    size = cell.dbbox()
+    print(f"{name} {size.width():.2f} x {size.height():.2f} um, {size.area():.1f} um2")
+    layout.write(out)
+    print(f"wrote {out}")

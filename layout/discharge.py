@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import box, label, new_layout  # noqa: E402
+from common import box, label, write_cell  # noqa: E402
 from diode_row import CUT, SD, WELL, WELL_OUT, cuts, hv_nfet, island_wells, mcon, snap  # noqa: E402
 
 # devices: W, L
@@ -117,17 +117,5 @@ def draw_discharge(layout):
     return cell
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/discharge.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    print("drawing discharge")
-    layout = new_layout()
-    cell = draw_discharge(layout)
-    size = cell.dbbox()
-    print(f"discharge {size.width():.2f} x {size.height():.2f} um, {size.area():.1f} um2")
-    layout.write(out)
-    print(f"wrote {out}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("discharge", draw_discharge)

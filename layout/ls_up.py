@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import box, label, new_layout  # noqa: E402
+from common import box, label, write_cell  # noqa: E402
 
 # device rules, um
 GATE_TO_CONTACT = 0.10
@@ -276,17 +276,5 @@ def draw_ls_up(layout):
     return cell
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ls_up.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    print("drawing ls_up")
-    layout = new_layout()
-    cell = draw_ls_up(layout)
-    size = cell.dbbox()
-    print(f"ls_up {size.width():.2f} x {size.height():.2f} um, {size.area():.1f} um2")
-    layout.write(out)
-    print(f"wrote {out}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("ls_up", draw_ls_up)
