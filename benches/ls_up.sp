@@ -20,14 +20,14 @@ Rclock clock in_clock 2k
 Rhold clock in_hold 3k
 
 * clock shifter into nocdrv's ck input, as in pump_core
-XCLOCK in_clock ck ckb vlogic_clock vdd_clock 0 ls_up
+XCLOCK in_clock 0 ck ckb vlogic_clock vdd_clock 0 ls_up
 XCLOCKLOAD ck 0 phi1 phi2 vload 0 nocdrv
 Cphi1 phi1 0 1.1p
 Cphi2 phi2 0 2.1p
 
 * hold shifter into bypass's hold input
 * Toggled every period, so its delay and switching current read as the clock shifter's do.
-XHOLD in_hold hold holdb vlogic_hold vdd_hold 0 ls_up
+XHOLD in_hold 0 hold holdb vlogic_hold vdd_hold 0 ls_up
 XHOLDLOAD phi1 hold node1 phi1s switch_gate vload 0 bypass
 Rnode1 node1 0 100k
 Cphi1s phi1s 0 1.1p

@@ -9,11 +9,11 @@ Vvlogic vlogic 0 {vlogic}
 
 * pull-up alone: in low, so XMN1 is off
 Vin_up in_up 0 0
-XUP in_up out_up outb_up vlogic vdd 0 ls_up
+XUP in_up 0 out_up outb_up vlogic vdd 0 ls_up
 
 * pull-up against pull-down: in at vlogic
 Vin_down in_down 0 {vlogic}
-XDOWN in_down out_down outb_down vlogic vdd 0 ls_up
+XDOWN in_down 0 out_down outb_down vlogic vdd 0 ls_up
 
 * latch nodes held at the flip point
 * q at 0 V turns XMP1 fully on, and qb at vdd/2 is where the latch decides.

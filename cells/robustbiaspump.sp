@@ -15,16 +15,25 @@ acount [dclk drst_n den dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dl
 .model counter_model d_cosim simulation="$ROOT/build/cosim/counter_cosim.so"
 
 * counter outputs, each through its driving cell's output resistance
-aout [dhold dclock ddischarge] [hold_cell clock_cell discharge_cell] counter_out
-.model counter_out dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
+* The bridges give 0 or 1, and each output is that times the vlogic node, so an output is at
+* 0 V while vlogic is absent, as an unpowered cell gives, though the counter itself keeps
+* running on its last inputs and drives discharge high while en is low.
+aout [dhold dclock ddischarge] [hold_bit clock_bit discharge_bit] counter_out
+.model counter_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+BHOLD hold_cell vss v=v(hold_bit)*v(vlogic,vss)
+BCLOCK clock_cell vss v=v(clock_bit)*v(vlogic,vss)
+BDOWN discharge_cell vss v=v(discharge_bit)*v(vlogic,vss)
 RDRIVE hold_cell hold_in 3k
 RCLOCK clock_cell clock_in 3k
 RDOWN discharge_cell discharge_in 3k
 
+* vlogic presence latch, which sets every shifter while vlogic is absent
+xpresence vlogic absent vdd vss presence
+
 * level shifters
-xshiftclock clock_in ck ckb vlogic vdd vss ls_up
-xshifthold hold_in hold holdb vlogic vdd vss ls_up
-xshiftdown discharge_in pd pdb vlogic vdd vss ls_up
+xshiftclock clock_in absent ck ckb vlogic vdd vss ls_up
+xshifthold hold_in absent hold holdb vlogic vdd vss ls_up
+xshiftdown discharge_in absent pd pdb vlogic vdd vss ls_up
 
 * pump and its deep n-well junctions
 xcore ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss pump_core
