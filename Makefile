@@ -31,14 +31,15 @@ cosim-order: $(COSIM_LIB)
 	grep "^cosim_order_failures" $(COSIM_DIR)/cosim_order.log
 	grep -q "^cosim_order_failures = 0$$" $(COSIM_DIR)/cosim_order.log
 
-# pump_core, ls_up and discharge layouts from their klayout.db scripts
+# pump_core, ls_up, discharge and presence layouts from their klayout.db scripts
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/pump_core.gds
 LS_UP_GDS := build/gds/ls_up.gds
 DISCHARGE_GDS := build/gds/discharge.gds
-LAYOUT_SRC := $(filter-out layout/ls_up.py layout/discharge.py,$(wildcard layout/*.py))
+PRESENCE_GDS := build/gds/presence.gds
+LAYOUT_SRC := $(filter-out layout/ls_up.py layout/discharge.py layout/presence.py,$(wildcard layout/*.py))
 
-gds: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS)
+gds: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS) $(PRESENCE_GDS)
 
 $(GDS): $(LAYOUT_SRC)
 	$(LAYOUT_PYTHON) layout/pump_core.py $@
@@ -49,11 +50,15 @@ $(LS_UP_GDS): layout/ls_up.py layout/common.py
 $(DISCHARGE_GDS): layout/discharge.py layout/diode_row.py layout/common.py
 	$(LAYOUT_PYTHON) layout/discharge.py $@
 
-# pictures of the drawn core, level shifter and discharge switch for the docs
-layout-png: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS)
+$(PRESENCE_GDS): layout/presence.py layout/ls_up.py layout/common.py
+	$(LAYOUT_PYTHON) layout/presence.py $@
+
+# pictures of the drawn blocks for the docs
+layout-png: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS) $(PRESENCE_GDS)
 	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/pump_core_layout.png 1200 520
 	$(LAYOUT_PYTHON) layout/plot_core.py $(LS_UP_GDS) doc/ls_up_layout.png 600 400
 	$(LAYOUT_PYTHON) layout/plot_core.py $(DISCHARGE_GDS) doc/discharge_layout.png 600 400
+	$(LAYOUT_PYTHON) layout/plot_core.py $(PRESENCE_GDS) doc/presence_layout.png 600 400
 
 # block benches and the pump bench at the crossings, outside CI
 crossings: cosim gds
