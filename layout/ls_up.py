@@ -42,11 +42,12 @@ HEIGHT = round(NWELL_TOP + MARGIN, 3)
 # q and qb swing apart, so they take the outer tracks, each beside a net that moves its way.
 TRACKS = {"qb": 0, "inb": 1, "in": 2, "q": 3}
 
-PORTS = "in out outb vlogic vdd vss"
+PORTS = "in set out outb vlogic vdd vss"
 
 # shifter devices: W, L
 INPUT_INVERTER = (0.42, 0.5)
 PULL_DOWN = (2.0, 0.5)
+SET = (0.42, 0.5)
 PULL_UP = (0.42, 1.5)
 OUTPUT_INVERTER = (0.42, 0.5)
 
@@ -202,6 +203,14 @@ def draw_ls_up(layout):
     # pull-ups XMP1 and XMP2, likewise, each gate contacted beside its drain
     pullup = mos(cell, "p", *PULL_UP, latch_x, Y_PROW, 1, gates=2, pads=(-PULL_UP_PAD, PULL_UP_PAD))
 
+    # set device XMN5 left of XMN1, its drain column right under XMP1's drain
+    set_step = SET[1] / 2 + GATE_TO_CONTACT + CONTACT / 2
+    xmn5 = mos(cell, "n", *SET, grid(pullup["columns"][0][0] - set_step), Y_NROW, -1)
+
+    # XMN5 and the pull-downs under one hvntm
+    # Their own hvntm boxes would stand 0.34 um apart, under the 0.7 um spacing rule.
+    box(cell, "hvntm", xmn5["extent"][1], Y_NROW + HVNTM, pulldown["extent"][0], Y_NROW - SET[0] - HVNTM)
+
     # output inverters, XMN3/XMP3 on the left and XMN4/XMP4 on the right
     output_n = mos(cell, "n", *OUTPUT_INVERTER, output_x, Y_NROW, -1, gates=2)
     output_p = mos(cell, "p", *OUTPUT_INVERTER, output_x, Y_PROW, 1, gates=2)
@@ -221,6 +230,7 @@ def draw_ls_up(layout):
 
     # sources to their rails
     to_rail(cell, xmn0["columns"][0], Y_VSS)
+    to_rail(cell, xmn5["columns"][0], Y_VSS)
     to_rail(cell, xmp0["columns"][0], Y_VDD)
     for device, rail_y in ((pulldown, Y_VSS), (pullup, Y_VDD), (output_n, Y_VSS), (output_p, Y_VDD)):
         to_rail(cell, device["columns"][1], rail_y)
@@ -247,12 +257,23 @@ def draw_ls_up(layout):
     channel.connect(cell, "q", *pullup["pads"][0])
     channel.connect(cell, "qb", *pullup["pads"][1])
 
+    # XMN5 drain up into XMP1's qb stub
+    drain = xmn5["columns"][1]
+    strap(cell, drain[0], drain[1], Y_TRACK[TRACKS["qb"]])
+
+    # XMN5 gate up to a set pad on the q track's row, left of where q starts
+    ports = {}
+    gate = xmn5["pads"][0]
+    set_y = Y_TRACK[TRACKS["q"]]
+    strap(cell, gate[0], gate[1], set_y + CONTACT / 2)
+    pad(cell, gate[0], set_y)
+    ports["set"] = (gate[0], set_y)
+
     # output inverters: gates straight across the channel, drains likewise
     for index, net in enumerate(("qb", "q")):
         gate_n, gate_p = output_n["pads"][index], output_p["pads"][index]
         strap(cell, gate_n[0], gate_n[1] - 0.33, gate_p[1] + 0.33)
         channel.connect(cell, net, gate_n[0])
-    ports = {}
     for index, net in ((0, "out"), (2, "outb")):
         drain_n, drain_p = output_n["columns"][index], output_p["columns"][index]
         strap(cell, drain_n[0], drain_n[1], drain_p[1])
