@@ -64,6 +64,7 @@ set saved = ( $saved xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.c3mid xdut.c4low xdut.
 set saved = ( $saved xdut.xshiftclock.inb xdut.xshiftclock.q xdut.xshiftclock.qb )
 set saved = ( $saved xdut.xshifthold.inb xdut.xshifthold.q xdut.xshifthold.qb )
 set saved = ( $saved xdut.xshiftdown.inb xdut.xshiftdown.q xdut.xshiftdown.qb )
+set saved = ( $saved xdut.absent xdut.xpresence.seen )
 set saved = ( $saved xdut.xcore.phi1 xdut.xcore.phi2 xdut.xcore.phi1s xdut.xcore.switch_gate )
 set saved = ( $saved xdut.xcore.xbypass_phi1b xdut.xcore.xbypass_held xdut.xcore.xbypass_holdb )
 set saved = ( $saved xdut.xcore.xbypass_phi1sb xdut.xcore.xbypass_x5 xdut.xcore.xbypass_y1 )
