@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. The table keeps each finding, what was changed, and the test or run that now covers it. The first eight findings were quoted on the schematic with estimated wire loads. Since pump_core was drawn, the pump bench runs on its extraction (``signoff run signoff/robustbiaspump.toml``, or ``signoff sim`` of one bench where a corner is named), and each row says which it quotes. The findings from R9 come from the review of the first cut and of the plan for the layout.
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. The table keeps each finding, what was changed, and the test or run that now covers it. The first eight findings were quoted on the schematic with estimated wire loads. Since pump_core was drawn, the pump bench runs on its extraction (``signoff run signoff/robustbiaspump.toml``, or ``signoff sim`` of one bench where a corner is named), and each row says which it quotes. The findings from R9 come from the review of the first cut and of the plan for the layout. R22 to R28 come from the review of the plan for the macro, two of them from trial runs of the routed counter, and the rows say which later issue covers each part that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,38 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - moderate
      - The boost after en rises counts len falling edges of the gated pump clock, and the restart row is measured from the gated clock's first rise.
      - Row powerdown_restart: -0.50 periods at ss, tt and ff, the bypass engaging on the gated clock's third falling edge. The counter bench with en rising at eight phases, under reset and out of it, and the gated clock's pulse widths: 0 failures and 0 runt pulses. At power-up with en tied high, the pump bench's engagement reads +0.75 periods, because its rst_n is released before en has passed the synchroniser (datasheet, restart timing).
+   * - R22
+     - The flow placed the counter's pins where its pin placer liked, on three edges and out of bit order, every pin PLACED and not FIXED. Top-level wires drawn at fixed coordinates would open or land on the wrong bit the next time the RTL, the constraints or the flow change.
+     - serious
+     - The flow is to fix each pin, the inputs in bit order on one edge and the outputs on the edge facing the shifters, and the macro's layout script is to read the pin boxes from the routed block's DEF and stop on a pin off its edge.
+     - Not covered yet. The flow's fixed pins are the work of the issue after this one ("The counter's routed block ready for the macro"), and the layout script's stop and the macro's LVS that of the issue after that ("The macro drawn"). Until then the counter is drawn by no script of the macro.
+   * - R23
+     - The macro adds the flow, a fifth configuration and transients whose counter has 1,726 transistors against about 120 analog devices. At about 15 times the devices a period, a 130-period run would cost about 8 minutes a corner, and CI would pass 30 minutes.
+     - serious
+     - benches/macro.sp is short: 40 periods of boost, discharge and restart, and a second run of 16 periods after a 200 us wait for vlogic, in which the chain does not switch. The flow is to run once, and the macro's configuration beside the models configuration.
+     - benches/macro.sp runs in the models configuration (``signoff sim signoff/robustbiaspump.toml macro --corner CORNER``, about 30 s a corner on commit e4189cf with the counter in d_cosim). CI's wall time is in the closing note of each issue. The run on the whole extraction and the configurations side by side in CI are the work of the issue "The macro drawn".
+   * - R24
+     - vdd up and vlogic absent. Runs of the power-down deck with vlogic at 0 and the counter's outputs at 0 V showed each shifter's q at vdd and qb floating at 1.3 to 1.5 V at tt and ss, the supply drawing 31 uA at ss and 56 to 104 uA at tt, phi2 at vdd and out at 1.0 V (ss) and 1.55 to 1.65 V (tt) through R18's string, for as long as vlogic is absent; at ff qb leaked to 0 within 50 us, after 100 uA and 1.9 V on out.
+     - serious (measured)
+     - A vlogic presence latch in the vdd domain (cells/presence.sp, drawn by layout/presence.py), set by the vdd ramp and cleared by an NMOS whose gate is vlogic. While it is set, one minimum NMOS in each ls_up pulls qb low, the shifters' own resting state, which gives pd high and so power-down. Neither state leaves a static path. The counter's bridges in the top level give 0 V while the vlogic node is at 0 V, as unpowered cells do. The datasheet says to drop en before removing vlogic.
+     - Rows vlogic_absent_out and vlogic_absent_current of benches/macro.sp's second run in the models configuration at every corner (vdd up at 0, vlogic at 0 V for 200 us): at most 4.0 mV on out and 3.4 nA from vdd at ff. Rows startup_absent, startup_present and clear_threshold of signoff/presence.toml on the latch's extraction, with the three shifters, over a 1 us and a 500 us vdd ramp with vlogic absent, before, with and 200 us after vdd. The same run on the whole extraction is the work of the issue "The macro drawn".
+   * - R25
+     - The macro puts the counter's 1.8 V cells in the IP. At ff, vlogic = 1.95 V is exactly their rating, and the stress row runs only where the counter is d_cosim, so no run judges those devices.
+     - serious
+     - The macro's configuration is to judge the stress of every device of the whole extraction at ff, a miss standing in signoff/pending with its figure.
+     - Not covered yet: row macro_stress of the issue "The macro drawn". No 1.8 V device is in the IP's analog part, which row stress judges today (R3).
+   * - R26
+     - The plan compared the macro run with the models configuration's figures at the same instants, but no such run existed: the pump bench boosts with len = 500 and its hold run starts in hold, so every side-by-side figure would differ by volts by construction.
+     - serious
+     - benches/macro.sp is the one deck for both configurations: the output at six fixed instants, the three engagements, the discharge time, the supply currents in hold and in power-down, and out and the supply current while vlogic is absent, each printed by measure/macro_post.py. It takes the top level's pins only, so the macro's extraction can stand in for the top level unchanged.
+     - Row macro_engagement of the models configuration at every corner (-0.500 periods at ss, tt and ff). The twin figures on the whole extraction, side by side in the README, are the work of the issue "The macro drawn".
+   * - R27
+     - Magic's full rules find 30 licon.8a errors inside the 15 clkdlybuf4s15_1 cells that the flow's hold repair inserted; the kit's KLayout deck passes them. The macro's DRC would fail inside a kit cell.
+     - serious (trial)
+     - The flow is to keep that cell, and any other that fails the same way, out of hold repair.
+     - Not covered yet: the work of the issue "The counter's routed block ready for the macro", whose scratch run of the routed block is to show zero errors in both decks, and then the macro's DRC.
+   * - R28
+     - In the flow's GDS a pin is a shape of the pin purpose only, with no drawing metal under its label, so the routed block alone failed LVS on every signal port, and a top-level wire that touches only the pin's shape stays open.
+     - serious (trial)
+     - The macro's layout script is to draw each top-level wire on the drawing layer over the pin's box.
+     - Not covered yet: the issue "The counter's routed block ready for the macro" records what must be drawn over each pin, and the macro's LVS in the issue "The macro drawn" covers it.

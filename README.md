@@ -1,8 +1,8 @@
 # robustbiaspump
 
-robustbiaspump is a microwatt Dickson charge pump on SKY130 that biases a capacitive MEMS sensor. It pumps the 3.3 V rail to a boost level of at least 6.8 V for a programmable number of clock periods, then drops to a hold level of about three quarters of that by shorting the first of its four stages. The chain's input is ground, so one NMOS at the first pump node (the stage bypass) clamps that node without shorting a supply, and stage 1's clock is stopped at the same time. A SystemVerilog counter sets the boost interval and runs inside the transistor-level ngspice run through d_cosim and Verilator.
+robustbiaspump is a microwatt Dickson charge pump on SKY130 that biases a capacitive MEMS sensor. It pumps the 3.3 V rail to a boost level of at least 6.8 V for a programmable number of clock periods, then drops to a hold level of about three quarters of that by shorting the first of its four stages. The chain's input is ground, so one NMOS at the first pump node (the stage bypass) clamps that node without shorting a supply, and stage 1's clock is stopped at the same time. A SystemVerilog counter sets the boost interval and runs inside the transistor-level ngspice run through d_cosim and Verilator. A presence latch in the 3.3 V domain holds the IP in power-down while the 1.8 V logic supply vlogic is absent, so either supply may come up first.
 
-Every analog block is hand-written SPICE on the kit's 5 V/10.5 V devices and MIM capacitors, with the reason for each size beside the device. The IP holds no 1.8 V device. pump_core and the level shifter ls_up are drawn by klayout.db scripts (layout/pump_core.py, layout/ls_up.py), so every transistor row of the specification runs on extracted netlists with no schematic left in the analog path.
+Every analog block is hand-written SPICE on the kit's 5 V/10.5 V devices and MIM capacitors, with the reason for each size beside the device. The IP holds no 1.8 V device. pump_core, the level shifter ls_up, the discharge switch and the vlogic presence latch are drawn by klayout.db scripts (layout/pump_core.py, layout/ls_up.py, layout/discharge.py, layout/presence.py), so every transistor row of the specification runs on extracted netlists with no schematic left in the analog path.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the electrical characteristics over the corners, the boost and hold timing, and the error budget of the boost level.
 
@@ -19,18 +19,21 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the e
                                      |  vss -D0-> n1 -D1-> n2 -D2-> n3 -D3-> n4 -D4-> out ----------------------|--> out
                                      +--------------------------------------------------------------------------+
                                           pd --> discharge: cascode switch from out to vss <------------------------ out
+ vlogic -----------------------------> presence: latch set by the vdd ramp, cleared by vlogic --absent--> set of each ls_up
 ```
-While en is low the counter stops the pump clock, every phase rests low, and the discharge switch pulls out and the chain to vss. D0 to D4 are transfer diodes, each the drain-to-body junction of an nfet_g5v0d10v5 in its own deep n-well. Odd nodes are pumped by phi1 and even nodes by phi2. In hold, node 1 is held at vss and its clock rests low, so three stages remain. C3 is two MIM units in series and C4 three, so no unit sees more than the kit's 5.0 V, and an off NMOS across every stacked unit (balance) gives the inner plates a DC path that sets their split.
+While en is low the counter stops the pump clock, every phase rests low, and the discharge switch pulls out and the chain to vss. D0 to D4 are transfer diodes, each the drain-to-body junction of an nfet_g5v0d10v5 in its own deep n-well. Odd nodes are pumped by phi1 and even nodes by phi2. In hold, node 1 is held at vss and its clock rests low, so three stages remain. While vlogic is absent, the presence latch holds absent at vdd and a minimum NMOS in each ls_up pulls its qb low, the shifter's own resting state: ck, hold and pd then rest at vdd, pd holds the phases low and keeps the discharge switch on, and the IP is in power-down whatever the unpowered counter leaves on its outputs. vlogic clears the latch once it passes 0.9 V to 1.15 V, and neither state of the latch leaves a static path from vdd. C3 is two MIM units in series and C4 three, so no unit sees more than the kit's 5.0 V, and an off NMOS across every stacked unit (balance) gives the inner plates a DC path that sets their split.
 
 | Block | File | Ports |
 |---|---|---|
-| ls_up | cells/ls_up.sp, drawn by layout/ls_up.py | in out outb vlogic vdd vss |
+| ls_up | cells/ls_up.sp, drawn by layout/ls_up.py | in set out outb vlogic vdd vss |
+| presence | cells/presence.sp, drawn by layout/presence.py | vlogic absent vdd vss |
 | nocdrv | cells/nocdrv.sp | ck pd phi1 phi2 vdd vss |
 | bypass | cells/bypass.sp | phi1 hold node1 phi1s gate vdd vss |
 | xfer_diode | cells/xfer_diode.sp | a k |
 | balance | cells/balance.sp | hi lo |
 | stack_two, stack_three | cells/mim_stack.sp | top bottom mid, top bottom low high |
 | pump_core | cells/pump_core.sp, drawn by layout/pump_core.py | ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss |
+| discharge | cells/discharge.sp, drawn by layout/discharge.py | out mid pd vdd vss |
 | dnw_junctions, discharge_junctions | cells/dnw_junctions.sp (simulation only) | n1 n2 n3 n4 c3mid c4low c4high vss, mid vdd vss |
 | robustbiaspump | cells/robustbiaspump.sp | clk rst_n en len9 ... len0 out vdd vlogic vss |
 | counter | rtl/counter.sv | clk rst_n en len[9:0] hold pump_clk discharge |
@@ -81,8 +84,31 @@ The drawn blocks have their own configurations, which `.ci/run` signs off with S
 | Drawn block | Area | LVS | Own row | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | pump_core (signoff/pump_core.toml) | 23,499 um2 (237.7 um by 98.9 um) | 85 devices and 13 ports, layout fault caught | dead time between phi1 and phi2, both orders, at least 20 ns | 43.9 ns | 52.0 ns | 39.3 ns |
-| ls_up (signoff/ls_up.toml) | 86.2 um2 (11.64 um by 7.41 um) | 10 devices and 6 ports | pull-down to pull-up ratio at ss with vdd 3.6 V, at least 2 | | 5.46 | |
+| ls_up (signoff/ls_up.toml) | 86.2 um2 (11.64 um by 7.41 um) | 11 devices and 7 ports | pull-down to pull-up ratio at ss with vdd 3.6 V, at least 2 | | 5.46 | |
 | discharge (signoff/discharge.toml) | 303.6 um2 (21.20 um by 14.32 um) | match, 5 ports | leakage of the off switch into out at 12.0 V, at most 100 pA at ff | | | 15.4 pA |
+| presence (signoff/presence.toml) | 102.9 um2 (13.89 um by 7.41 um) | 5 devices and 4 ports | shortfall of absent and the three shifted signals from vdd with vlogic absent, 1 us and 500 us vdd ramps, 8 mismatch samples, at most 50 mV (startup_absent) | 0.0006 mV | 0.0003 mV | 0.0164 mV |
+| | | | departure from the cleared levels, vlogic before, with and 200 us after vdd, both ramps, at most 50 mV (startup_present) | 0.0001 mV | 0.0001 mV | 0.0038 mV |
+| | | | vlogic that clears the latch on a 500 us ramp, vdd 3.6 V, 8 mismatch samples, at most 1.44 V (clear_threshold) | | 1.146 V | |
+
+The figures of pump_core, ls_up and discharge come from the run of `.ci/run` on commit 3f9f555. ls_up has since gained its set device, and its ratio at ss with vdd 3.6 V is still 5.46 (`signoff sim signoff/ls_up.toml ls_up_flip --corner ss_m20C_3v0 --at vdd=3.6` on commit a48f9b8, extracted). The presence latch's figures come from `signoff sim signoff/presence.toml presence --corner CORNER -j 1` on commit a48f9b8, on its extraction with the three shifters as schematics. The latch sets absent to within microvolts of vdd: its figures are in mV, far below their limits, and the bench lists them as printed so.
+
+### The macro's deck
+
+benches/macro.sp is the short deck that the macro will run on its whole extraction, stimulus and instants unchanged. Its first run powers up with len = 3 (both supplies ramp in 1 us, rst_n is released 0.75 T into the first period), lets the bypass engage, drops en 0.25 T into the high half of period 14, raises it 0.25 T after the falling edge that ends period 24, and ends after 40 periods. Its second run ramps vdd while vlogic and every logic pin stay at 0 V for 200 us, then raises vlogic with en low, and en 16.25 us later. Here it runs in the models configuration, on the extracted pump_core, ls_up, discharge and presence latch with the counter in d_cosim. The counter's bridges give 0 V while the vlogic node is at 0 V, as unpowered cells do. The figures come from `signoff sim signoff/robustbiaspump.toml macro --corner CORNER -j 1` on commit a48f9b8 (extracted).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| out at 5, 10 and 14 periods (boost, then hold from period 5) | | 1.697, 2.800, 3.412 V | 1.116, 2.179, 2.772 V | 2.388, 3.508, 4.134 V |
+| out at 20, 30 and 40 periods (power-down, then the restart) | | -0.001, 1.697, 3.546 V | -0.001, 1.122, 2.903 V | -0.001, 2.388, 4.272 V |
+| en falling to out below 0.1 V (discharge_us) | | 7.07 us | 6.96 us | 7.57 us |
+| Current from vdd and from vlogic in hold, periods 8 to 14 | | 1426 nA, 2.48 nA | 1331 nA, 2.20 nA | 1532 nA, 2.98 nA |
+| Current from vdd and from vlogic, en low, the 5 periods that end one period before en rises | | 0.195 nA, 0.010 nA | 0.120 nA, 0.005 nA | 3.94 nA, 0.269 nA |
+| Highest out while vlogic is absent (own row vlogic_absent_out) | at most 100 mV | 3.59 mV | 3.19 mV | 4.04 mV |
+| Mean current from vdd over the last 20 periods before vlogic arrives (own row vlogic_absent_current) | at most 10 nA | 0.404 nA | 0.184 nA | 3.43 nA |
+| Highest out from en's rise after the late vlogic to the run's end, 13 periods later (absent_boost_v) | | 3.414 V | 2.773 V | 4.135 V |
+| Bypass engagement, farthest of power-up, restart and late vlogic, from the gated clock's first rise, less len (own row macro_engagement) | -1 to +1 periods | -0.5005 | -0.5002 | -0.5006 |
+
+Without the latch (the same run folders with the shifters' set input tied to vss, run by hand with ngspice), out reaches 1.48 V at tt, 1.64 V at ss and 1.74 V at ff while vlogic is absent, and vdd supplies 116.5 uA at tt and 59.9 uA at ss over the same 20 periods; at ff the floating latch nodes leak low and the current falls to 3.0 nA by then (design notes, "Shifters mid-rail with vlogic absent"). The current in hold is about three times the settled hold current because the chain and the load are still charging, 14 periods after a start from 0 V. The engagement reads -0.5 periods, as the power-down bench's restart does: both count from the gated clock's first rise.
 
 The pump bench also prints figures that no row bounds, from the same run:
 
@@ -110,7 +136,11 @@ In ls_up the input inverter's PMOS sits in its own n-well on vlogic at the top l
 
 ![discharge layout](doc/discharge_layout.png)
 
-In the discharge switch the upper device sits in its own deep n-well island at the top right, inside the n-well ring on vdd, and the long lower device (0.42 um by 12 um) runs along the bottom, the whole block inside the thick-oxide layer. The three pictures are made by layout/plot_core.py (`make layout-png`).
+In the discharge switch the upper device sits in its own deep n-well island at the top right, inside the n-well ring on vdd, and the long lower device (0.42 um by 12 um) runs along the bottom, the whole block inside the thick-oxide layer.
+
+![presence layout](doc/presence_layout.png)
+
+In the presence latch the two PMOS sit in the vdd n-well at the top, XMP1's 10 um gate across most of the width, and the NMOS below: XMN1 and the clearing device XMN3 share their vss diffusion at the bottom left, and XMN2's 4 um gate lies at the bottom right. The four pictures are made by layout/plot_core.py (`make layout-png`).
 
 ## Real-number model
 
@@ -173,18 +203,18 @@ Besides signoff the project uses ngspice 45 with its d_cosim code model and `vln
 On a fresh machine these commands do the set-up and the work:
 
 ```
-make gds          # draws pump_core and ls_up into build/gds
+make gds          # draws pump_core, ls_up, discharge and the presence latch into build/gds
 make sim          # builds the counter model and both layouts, then runs the pump bench at typical and prints its figures
 make test         # installs numpy, pytest and matplotlib if needed, then runs the measurement and model tests
 make model-fall   # runs the model bench at typical, then the model's fall from boost to hold
 make model-sweep  # the same bench, then the model against load current and len
 make crossings    # runs the block benches and the pump bench at the crossings (doc/crossings.md)
 make stopped      # stops the clock after a boost, at typical and at fast and hot, for the datasheet
-make layout-png   # redraws doc/pump_core_layout.png, doc/ls_up_layout.png and doc/discharge_layout.png from the GDS
+make layout-png   # redraws the four layout pictures in doc from the GDS
 make flow         # takes the counter through the stock flow to a routed block and prints its slack and violations
 ```
 
-`make signoff` runs the whole sign-off of the circuit (`signoff run signoff/robustbiaspump.toml`), and `signoff run signoff/pump_core.toml` and `signoff run signoff/ls_up.toml` those of the drawn blocks. `.ci/run` is what CI runs. The block benches are run one corner at a time while designing, for example `signoff sim signoff/robustbiaspump.toml nocdrv --corner ss_m20C_3v0 --at vdd=3.6`.
+`make signoff` runs the whole sign-off of the circuit (`signoff run signoff/robustbiaspump.toml`), and `signoff run signoff/pump_core.toml`, `signoff/ls_up.toml`, `signoff/discharge.toml` and `signoff/presence.toml` those of the drawn blocks. The macro's deck runs one corner at a time with `signoff sim signoff/robustbiaspump.toml macro --corner tt_27C_3v3`. `.ci/run` is what CI runs. The block benches are run one corner at a time while designing, for example `signoff sim signoff/robustbiaspump.toml nocdrv --corner ss_m20C_3v0 --at vdd=3.6`.
 
 ## Layout of the repository
 
@@ -193,11 +223,11 @@ make flow         # takes the counter through the stock flow to a routed block a
 | cells | one SPICE subcircuit a block |
 | rtl | the counter and its d_cosim wrapper |
 | model | the real-number model, its testbench and the scripts that run it |
-| benches | the pump bench, the block benches, pump_core's dead-time bench, and the stopped-clock bench with its configuration (benches/datasheet.toml) |
-| layout | the klayout.db scripts of pump_core (one module a region) and ls_up, and the picture script |
+| benches | the pump bench, the power-down bench, the macro's deck, the block benches (the presence latch's start-up among them), pump_core's dead-time bench, and the stopped-clock bench with its configuration (benches/datasheet.toml) |
+| layout | the klayout.db scripts of pump_core (one module a region), ls_up, discharge and the presence latch, and the picture script |
 | crossings | the configuration and script of the crossing runs |
-| measure | Python measurements that .meas cannot make (voltage stress, phi1s pulse widths, bypass latch periods) |
+| measure | Python measurements that .meas cannot make (voltage stress, phi1s pulse widths, bypass latch periods, the power-down bench's and the macro deck's times and currents, the presence latch's start-up levels) |
 | flow | the counter's flow configuration and SDC, the flow script, its per-corner timing script and report reader |
-| signoff | the sign-off configurations (the circuit, and pump_core and ls_up as drawn), the locked limits and the pending list |
+| signoff | the sign-off configurations (the circuit, and pump_core, ls_up, discharge and the presence latch as drawn), the locked limits and the pending list |
 | tests | measurement tests, their inputs (tests/cases) and the planted faults (tests/faults) |
-| doc | design notes, the design review table, the crossing table and the layout picture |
+| doc | the datasheet, design notes, the design review table, the crossing table, and the plots and layout pictures |

@@ -2,7 +2,7 @@
 
 robustbiaspump is a bias generator for a capacitive MEMS sensor on SKY130. It pumps the 3.3 V supply to a boost level of 8.8 V to 12.0 V into the sensor (10 pF in parallel with 10 nA) for a programmable number of clock periods, then drops to a hold level of about 0.73 of that. It draws about 0.57 uA in boost and 0.51 uA in hold. You set the boost interval with the static len pins and start it by releasing rst_n. Pulling en low stops the pump and discharges the sensor to ground.
 
-The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS clamps the first pump node to vss and the first stage's clock stops, so three stages remain. A counter in the 1.8 V domain sets the interval and gates the pump clock with en, and three level shifters carry the gated clock, the counter's hold output and its discharge output into the 3.3 V domain. A cascode switch from out to vss (discharge) drains the output and the chain while en is low.
+The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS clamps the first pump node to vss and the first stage's clock stops, so three stages remain. A counter in the 1.8 V domain sets the interval and gates the pump clock with en, and three level shifters carry the gated clock, the counter's hold output and its discharge output into the 3.3 V domain. A cascode switch from out to vss (discharge) drains the output and the chain while en is low. A presence latch in the 3.3 V domain holds the IP in power-down while vlogic is absent, so vdd may come up before vlogic (Supply order, below).
 
 ## Block diagram
 
@@ -16,6 +16,7 @@ The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS c
                                         |  vss -D0-> n1 -D1-> n2 -D2-> n3 -D3-> n4 -D4-> out -----------+--> out
                                         +---------------------------------------------------------------+
                                                   pd --> discharge: cascode switch from out to vss <-- out
+ vlogic -------------------------> presence: latch set by the vdd ramp, cleared by vlogic --absent--> set of each ls_up
 ```
 ## Pins
 
@@ -27,7 +28,7 @@ The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS c
 | len[9:0] | in | vlogic | 0 V to vlogic, static | boost interval in periods; 0 holds at all times |
 | out | out | pump | 0 V to 12.2 V | bias output to the sensor, pulled to vss while en is low |
 | vdd | supply | | 3.0 V to 3.6 V | pump supply |
-| vlogic | supply | | 1.60 V to 1.95 V | counter and input supply |
+| vlogic | supply | | 1.60 V to 1.95 V | counter and input supply; may come up after vdd, and falls only after en (Supply order) |
 | vss | supply | | 0 V | ground, the substrate |
 
 ## Operating conditions
@@ -127,22 +128,22 @@ en enters a synchroniser that en low clears at once, so discharge rises within a
 
 ### Power-down figures
 
-The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 400 periods, drops en for about 200 us with the clock running, changes len to 3 while en is low, and raises en 0.25 T after a falling clock edge. It runs until the bypass engages. Its second run drops en 0.25 T into a high clock half and stops clk high in the same period. The figures below come from the power-down bench in the run of `.ci/run` on commit 3f9f555 (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, ls_up and discharge. `signoff sim signoff/robustbiaspump.toml powerdown --corner CORNER --samples 0` runs one corner.
+The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 400 periods, drops en for about 200 us with the clock running, changes len to 3 while en is low, and raises en 0.25 T after a falling clock edge. It runs until the bypass engages. Its second run drops en 0.25 T into a high clock half and stops clk high in the same period. The figures below come from `signoff sim signoff/robustbiaspump.toml powerdown --corner CORNER -j 1` on commit a48f9b8, on the extracted pump_core, ls_up, discharge and presence latch.
 
 | Figure | ss | tt | ff | Limit |
 |---|---|---|---|---|
 | Output before en falls | 8.81 V | 10.35 V | 11.99 V | |
 | en falling to out below 0.1 V, slower of the two runs | 17.9 us | 17.4 us | 17.7 us | at most 200 us |
 | The same, clock stopped high as en falls | 16.7 us | 16.0 us | 16.2 us | |
-| Mean current from vdd over 20 periods with en low and the clock running | 0.11 nA | 0.17 nA | 3.18 nA | at most 10 nA at ff |
-| Worst device voltage over its rating, whole run | 0.658 | 0.764 | 0.877 | at most 1.0 at ff |
+| Mean current from vdd over 20 periods with en low and the clock running | 0.12 nA | 0.19 nA | 3.94 nA | at most 10 nA at ff |
+| Worst device voltage over its rating, whole run | 0.6579 | 0.7635 | 0.8775 | at most 1.0 at ff |
 | Bypass engagement after the restart, from the gated clock's first rise, less len | -0.500 periods | -0.501 periods | -0.501 periods | -1 to +1 |
 
-The worst stress at every corner is the upper discharge device's drain to source and to body as en falls (9.21 V of 10.5 V at ff). The off switch leaks 15.4 pA into out at 12.0 V at ff (signoff/discharge.toml in the same CI run, extracted), 0.15 % of the sensor's 10 nA. With en low, pump_core's phases rest within 5.4 mV of vss and no transfer diode or balance element sees more than 11.6 mV of forward bias (benches/core_down.sp at ff in the same CI run, extracted, with ck stopped low, stopped high and running).
+The power-down current at ff was 3.18 nA before the presence latch (the run of `.ci/run` on commit 3f9f555): the latch and the shifters' set devices leak about 0.8 nA at 85 C. The worst stress at every corner is the upper discharge device's drain to source and to body as en falls (9.21 V of 10.5 V at ff). The off switch leaks 15.4 pA into out at 12.0 V at ff (signoff/discharge.toml in the run of `.ci/run` on commit 3f9f555, extracted), 0.15 % of the sensor's 10 nA. With en low, pump_core's phases rest within 5.4 mV of vss and no transfer diode or balance element sees more than 11.6 mV of forward bias (benches/core_down.sp at ff in the run of `.ci/run` on commit 3f9f555, extracted, with ck stopped low, stopped high and running).
 
 ![Power-down](powerdown_output.png)
 
-The plot shows the power-down bench's first run at tt in the same run (extracted, plotted by measure/plot_powerdown.py as `make datasheet-plots` does). pd is high for the first two clock periods after power-up, while the synchroniser waits for its clock edges.
+The plot shows the power-down bench's first run at tt in the run of `.ci/run` on commit 3f9f555, before the presence latch (extracted, plotted by measure/plot_powerdown.py as `make datasheet-plots` does). pd is high for the first two clock periods after power-up, while the synchroniser waits for its clock edges.
 
 ### Restart timing
 
@@ -151,6 +152,34 @@ After en rises, the synchroniser takes two falling edges of clk, and the gated c
 ### Model
 
 The real-number model (model/pump.sv) takes en. While en is low its clock edges no longer move the nodes, and the switch drains the output at a constant ISINK (10 uA) above VKNEE (0.5 V) and as a resistor of VKNEE/ISINK below it, while the chain follows the output down through its forward-biased diodes. From the model's default boost level of 9.89 V this takes 11.5 us to 0.1 V (model, `model.run_model` with its default parameters). The transistors take longer, because their sink carries 6.5 uA at ss, 8.2 uA at tt and 9.4 uA at ff (benches/discharge_drain.sp, schematic) rather than the model's 10 uA.
+
+## Supply order
+
+vdd may come up before vlogic, with it or after it. While vlogic is absent, a presence latch in the vdd domain holds each level shifter in its resting state, so that ck, hold and pd sit at vdd: pump_core's phases rest low, the discharge switch holds out at vss, and the IP draws leakage only, as in power-down. The vdd ramp sets the latch, and vlogic clears it once it passes 0.90 V to 1.15 V, after which the counter drives the shifters. With en low the IP then stays in power-down, and raising en starts a boost of len periods as after any power-down.
+
+**Rule: drop en before removing vlogic, and keep vlogic until out has discharged** (18 us at most at the three corners, Power-down figures). The shifters then keep pd at vdd after vlogic falls. The latch is set only by the vdd ramp, so it does not help when vlogic is removed while vdd stays up: with en still high, each shifter keeps its last state only on the charge of a floating node, the pump stops where the clock stood, and out is not discharged.
+
+The figures of the first table come from benches/macro.sp's second run (vdd ramping in 1 us at 0, vlogic and every logic pin at 0 V for 200 us, then vlogic with en low, and en 16.25 us later), `signoff sim signoff/robustbiaspump.toml macro --corner CORNER -j 1` on commit a48f9b8, on the extracted blocks with the counter in d_cosim, whose outputs are at 0 V while vlogic is, as unpowered cells give.
+
+| With vdd up and vlogic absent | ss | tt | ff | Limit |
+|---|---|---|---|---|
+| Highest out | 3.19 mV | 3.59 mV | 4.04 mV | at most 100 mV |
+| Mean current from vdd, last 20 periods before vlogic arrives | 0.18 nA | 0.40 nA | 3.43 nA | at most 10 nA |
+| Bypass engagement after en rises, len = 3, from the gated clock's first rise, less len | -0.499 periods | -0.499 periods | -0.499 periods | |
+
+While vlogic rises after vdd and the latch is still set, the clock and hold shifters' pull-downs, driven from vlogic, fight their own pull-ups, whose gates the latch holds low, until the latch clears. vdd supplies a transient current for that time, which lasts in proportion to vlogic's ramp time. The presence latch's bench with its three shifters (`signoff sim signoff/presence.toml presence --corner CORNER -j 1` on commit a48f9b8, extracted latch, vlogic rising 200 us after vdd) gives:
+
+| vlogic rising after vdd | ss | tt | ff |
+|---|---|---|---|
+| vlogic at which the latch clears, 500 us ramp | 1.087 V | 1.008 V | 0.898 V |
+| The same, 8 mismatch samples, vdd 3.6 V | 1.119 to 1.146 V | 1.018 to 1.058 V | 0.917 to 0.952 V |
+| Peak current from vdd, 1 us vlogic ramp, for about 0.1 us | 50 uA | 80 uA | 153 uA |
+| Peak current from vdd, 500 us vlogic ramp | 76 uA | 104 uA | 111 uA |
+| Time above 10 uA, 500 us vlogic ramp | 53 us | 62 us | 66 us |
+
+The fight lasts about an eighth of the ramp, so by that proportion (an estimate, not a run) a vlogic that ramps over 5 ms draws about 100 uA from vdd for about 0.6 ms, once at start-up. After the clear, neither state of the latch leaves a static path from vdd.
+
+With vdd absent and vlogic present, the counter runs on vlogic. On the vdd side only the shifters' input inverters sit on vlogic, in their own n-well, and they drive gates only; the latch's clearing device has its gate on vlogic. No bench runs this case, and this datasheet gives no figure for it; apply vdd before the sensor needs its bias, and drop en before removing vdd as before removing vlogic.
 
 ## Error budget of the boost level
 
@@ -187,8 +216,12 @@ The supply rows move the clock swing with vdd and keep the corner's stray ratios
 
 ## Layout
 
-pump_core is drawn by layout/pump_core.py (`make gds`) in 237.7 um by 98.4 um (23,381 um2), and ls_up by layout/ls_up.py in 11.64 um by 7.41 um (86.2 um2). Each is clean in the kit's KLayout DRC deck and in Magic's full rules, and matches its schematic in netgen LVS (`signoff run signoff/pump_core.toml`, `signoff run signoff/ls_up.toml`). The counter is not drawn with the analog blocks: it goes through the stock OpenROAD flow on sky130_fd_sc_hd on its own (`make flow`).
+pump_core is drawn by layout/pump_core.py (`make gds`) in 237.7 um by 98.9 um (23,499 um2), ls_up by layout/ls_up.py in 11.64 um by 7.41 um (86.2 um2), the discharge switch by layout/discharge.py in 21.20 um by 14.32 um (303.6 um2), and the vlogic presence latch by layout/presence.py in 13.89 um by 7.41 um (102.9 um2). Each is clean in the kit's KLayout DRC deck and in Magic's full rules, and matches its schematic in netgen LVS (`signoff run` of signoff/pump_core.toml, ls_up.toml, discharge.toml and presence.toml). The counter is not drawn with the analog blocks: it goes through the stock OpenROAD flow on sky130_fd_sc_hd on its own (`make flow`).
 
 ![pump_core layout](pump_core_layout.png)
 
 ![ls_up layout](ls_up_layout.png)
+
+![discharge layout](discharge_layout.png)
+
+![presence layout](presence_layout.png)

@@ -189,3 +189,48 @@ The first power-down and pump runs with the discharge block stopped in their pos
 ## A discharge that never finishes must still give a figure
 
 The power-down post script first stopped with an error when out never fell below 0.1 V while en was low. Under the planted fault that drops the enable synchroniser's asynchronous clear, the discharge row then had no value at any corner, and signoff does not count a row without a value as caught. The post script now gives the whole time that en was low as the discharge time, a lower bound, with a line that says so. Both of the bench's windows are longer than the 200 us limit (202.5 us and 250 us), so such a run always fails the row, and the fault reads 250 us at tt.
+
+## Shifters mid-rail with vlogic absent (R24)
+
+With vdd up and vlogic absent, every ls_up has in = inb = 0 V, so neither pull-down conducts, q rises to vdd through its pull-up and qb floats. The shifted signals and everything that they drive then sit mid-rail, phi2 rests at vdd and out climbs through R18's string of junctions. benches/macro.sp's second run measures it: its run folders from `signoff sim signoff/robustbiaspump.toml macro --corner CORNER -j 1` on commit a48f9b8, with the presence latch's line replaced by a 0 V source on the shifters' set input and run by hand with ngspice (extracted blocks, counter in d_cosim), give out at 1.48 V (tt), 1.64 V (ss) and 1.74 V (ff) while vlogic is absent, and 116.5 uA (tt) and 59.9 uA (ss) from vdd over the last 20 periods before vlogic arrives. At ff the floating nodes leak low within that time and the current falls to 3.0 nA.
+
+The fix is a presence latch in the vdd domain (cells/presence.sp). The vdd ramp sets it, so that absent goes to vdd, and an NMOS whose gate is vlogic clears it. While absent is high, a minimum NMOS in each ls_up (its set device) pulls qb low, the shifter's own resting state, so ck, hold and pd rest at vdd: pd high holds the phases low and keeps the discharge switch on, which is power-down. Both states of the latch are static CMOS states with no path from vdd. The counter's bridges in the top level now give 0 V while the vlogic node is at 0 V, because the models configuration had driven them at the corner's vlogic whatever that node did. The same runs with the latch give 3.59 mV, 3.19 mV and 4.04 mV on out and 0.404 nA, 0.184 nA and 3.43 nA from vdd at tt, ss and ff (rows vlogic_absent_out and vlogic_absent_current).
+
+## Start-up of the presence latch
+
+The latch must set on any vdd ramp with vlogic absent, and clear on vlogic whatever the order. XMP2 outdrives XMP1 seven times and XMN1 outdrives XMN2 forty times, so absent rises first on a fast ramp, where the nodes' charging currents decide, and on a slow one, where their leakage does; XMP1's 10 um gate also couples absent up with vdd. The clearing device is 2/0.5, so that at 1.60 V less 10 % it still outdrives XMP2 slow and cold with vdd at 3.6 V.
+
+benches/presence.sp runs the latch with the three shifters, their inputs as the counter leaves them with en low, over a 1 us and a 500 us vdd ramp: with vlogic absent, up in 1 us 10 us before vdd starts, rising with vdd on the same ramp, and rising over vdd's ramp time 200 us after vdd starts. Each run ends 300 us after its last ramp. `signoff sim signoff/presence.toml presence --corner CORNER -j 1` on commit a48f9b8, on the latch's extraction:
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| 1 us ramp, vlogic absent: absent and ck, hold, pd below vdd; seen's peak; current from vdd | 0.0005 mV; 250 mV; 0.131 nA | 0.0003 mV; 328 mV; 0.068 nA | 0.013 mV; 154 mV; 1.92 nA |
+| 500 us ramp, vlogic absent: the same | 0.0005 mV; 78 mV; 0.122 nA | 0.0003 mV; 188 mV; 0.065 nA | 0.013 mV; 9.5 mV; 1.92 nA |
+| vlogic before vdd, either ramp: cleared levels; current | within 0.0001 mV; 0.090 nA | within 0.0001 mV; 0.048 nA | within 0.004 mV; 2.38 nA |
+| vlogic with vdd, either ramp: the same | within 0.0001 mV; 0.090 nA | within 0.0001 mV; 0.048 nA | within 0.004 mV; 2.38 nA |
+| vlogic 200 us after vdd, 1 us ramp: cleared levels; vlogic at the clear | within 0.0001 mV; 1.012 V | within 0.0001 mV; 1.084 V | within 0.004 mV; 0.941 V |
+| vlogic 200 us after vdd, 500 us ramp: the same | within 0.0001 mV; 1.008 V | within 0.0001 mV; 1.087 V | within 0.004 mV; 0.898 V |
+
+seen, the latch's inner node, peaks higher on the fast ramp at every corner, at most 328 mV (ss), far below the level at which it could flip the latch, so the fast ramp is the one that favours the latch least; row startup_absent runs both. The eight mismatch samples of row startup_absent give 0.0005 to 0.0006 mV at tt, 0.0003 mV at ss and 0.011 to 0.016 mV at ff, and those of row clear_threshold, vlogic rising over 500 us with vdd at 3.6 V, clear the latch at 1.119 V to 1.146 V at ss, against 1.44 V.
+
+While vlogic rises after vdd and the latch is still set, the clock and hold shifters' XMN2, whose gate follows vlogic through the input inverter, pull q against their own pull-up, whose gate the set device holds low. vdd supplies that fight until the latch clears. From the same runs (i(vvdd) read from the raw files): on the 1 us vlogic ramp it peaks at 80 uA (tt), 50 uA (ss) and 153 uA (ff) for about 0.1 us; on the 500 us ramp at 104 uA, 76 uA and 111 uA, above 10 uA for 62 us, 53 us and 66 us, about an eighth of the ramp. It lasts in proportion to vlogic's ramp time and ends with the clear; the datasheet states it under the supply order.
+
+## The latch's decision and the step limit
+
+On the 500 us vdd ramp the latch decides near vdd = 0.9 V. The first cut of the presence bench let the solver take steps of up to 25 us there, and it jumped past the decision and could land in either state. The slow-ramp runs now take at most 1 us, which gives the same levels as 0.25 us.
+
+## Figures that signoff took for a missing prefix
+
+The latch sets absent and the shifted signals to within 0.016 mV of vdd at ff, and signoff would not judge row startup_absent there: it reported that set_drop_mv "seems not to be printed in mV" against its 50 mV limit. The figures are in mV, so the bench lists set_drop_mv and clear_level_mv as printed; the limit and the measurement are unchanged.
+
+## The stress scan and the latch's nets
+
+After the latch was wired into the top level, the power-down bench's post script stopped at ss and ff with "node xdut.absent is not among the 62 vectors", because the stress scan reads every terminal of every kit device and the bench saved only the nets that it had before. The pump and power-down benches now save absent and the latch's inner node. With the latch, the power-down current at ff rose from 3.18 nA to 3.94 nA: the latch and the set devices leak about 0.8 nA at 85 C (`signoff sim signoff/robustbiaspump.toml powerdown --corner ff_85C_3v6 -j 1` on commit a48f9b8, extracted), within the 10 nA budget. The planted fault enable_sync_clear, applied to a copy of that commit, still reads 250 us at tt and fails row powerdown_discharge.
+
+## Removing vlogic before en
+
+The latch is set only by the vdd ramp, so it does not help when vlogic is removed while vdd stays up. Two runs of the macro deck's first run at tt by hand (the run folder of the runs above, with vlogic falling in 1 us and the clock and rst_n sources scaled by the vlogic node): with en dropped first at 73.75 us and vlogic removed at 100 us, every shifter keeps its power-down state, pd stays at vdd, out stays at -1 mV and vdd supplies 0.18 nA to the end at 200 us. With vlogic removed at 50 us in hold with en high, each shifter keeps its last state only on the charge of its floating node: the pump stops with ck low, pd stays low, and out falls with the load, from 2.97 V to 2.85 V in 150 us, with nothing to discharge it; vdd supplies 1.3 to 3.6 nA. No run has followed that state for longer, over which the floating nodes can drift towards R24's mid-rail state. The datasheet therefore asks for en to fall before vlogic is removed.
+
+## Drawing the latch and the set device
+
+layout/presence.py draws the latch in 13.89 um by 7.41 um (102.9 um2), with ls_up's rows, rails and channel, and so at ls_up's height; a shared vss or vdd diffusion is split in half between its two devices in the schematic's junction areas, as the extraction splits it. ls_up's set device sits beside its pull-downs within the old outline (still 86.2 um2), and the cell now has 11 devices and 7 ports. `signoff run signoff/presence.toml` on commit 3c96e3d gave SIGNOFF PASS, with zero DRC errors in both decks and an LVS match.
