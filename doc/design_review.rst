@@ -106,12 +106,12 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - With the clock stopped low, nocdrv held phi2 at vdd. Each balance element's p-well is on its lower plate, so with out discharged phi2 forward-biased B4A, B4B, B4C and D4 in a string into out. A clock stopped high did the same through phi1, B3A, B3B, D3 and D4.
      - serious
      - pump_core takes the shifted discharge signal as its port pd. Each of nocdrv's phase gates is a three-input NOR with pd, so both phases rest low, and phi1s, phi1 ANDed with the latched hold, rests low with phi1 in either state of the bypass latch. pump_core is redrawn with pd.
-     - benches/core_down.sp on the extracted core, with ck stopped low, stopped high, running, and stopped low with hold high: rows powerdown_phases (5.4 mV at ff) and powerdown_forward_bias (11.6 mV at ff). The core as drawn before drew 12.0 uA at ff with ck stopped low, with 0.60 V on each junction. Row powerdown_current of the power-down bench, from a transient with the clock running: 3.18 nA at ff, 85 C, 3.6 V (``.ci/run`` on commit 3f9f555).
+     - benches/core_down.sp on the extracted core, with ck stopped low, stopped high, running, and stopped low with hold high: rows powerdown_phases (5.4 mV at ff) and powerdown_forward_bias (11.6 mV at ff). The core as drawn before drew 12.0 uA at ff with ck stopped low, with 0.60 V on each junction. Row powerdown_current of the power-down bench, from a transient with the clock running: 3.94 nA at ff, 85 C, 3.6 V (``.ci/run`` on commit d27b97c; 3.18 nA on commit 3f9f555, before the presence latch).
    * - R19
      - At ff, 85 C, 3.6 V with en falling in steady boost at 12.0 V, a strong lower device would pull the cascode's middle node to about 0.9 V, leaving 11.1 V on the upper device (1.06 of its 10.5 V).
      - serious
      - The lower device is 0.42/12, a sink of 9.4 uA at ff and 6.5 uA at ss, so the middle node stays near vdd less a threshold. The power-down bench discharges from a settled boost with len = 500.
-     - Row powerdown_stress at ff over the power-down bench's two runs: 0.877, set by the upper discharge device's drain at 9.21 V as en falls (``.ci/run`` on commit 3f9f555). Row powerdown_discharge: 17.9, 17.4 and 17.7 us at ss, tt and ff against 200 us. Row off_leakage of signoff/discharge.toml: 15.4 pA at ff.
+     - Row powerdown_stress at ff over the power-down bench's two runs: 0.877, set by the upper discharge device's drain at 9.21 V as en falls (``.ci/run`` on commit d27b97c, as on commit 3f9f555). Row powerdown_discharge: 17.9, 17.4 and 17.7 us at ss, tt and ff against 200 us. Row off_leakage of signoff/discharge.toml: 15.4 pA at ff.
    * - R20
      - The host drops en and stops clk within one period. A synchroniser on clk alone never sees en low, discharge never rises, and the output stalls.
      - serious
@@ -136,7 +136,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - vdd up and vlogic absent. Runs of the power-down deck with vlogic at 0 and the counter's outputs at 0 V showed each shifter's q at vdd and qb floating at 1.3 to 1.5 V at tt and ss, the supply drawing 31 uA at ss and 56 to 104 uA at tt, phi2 at vdd and out at 1.0 V (ss) and 1.55 to 1.65 V (tt) through R18's string, for as long as vlogic is absent; at ff qb leaked to 0 within 50 us, after 100 uA and 1.9 V on out.
      - serious (measured)
      - A vlogic presence latch in the vdd domain (cells/presence.sp, drawn by layout/presence.py), set by the vdd ramp and cleared by an NMOS whose gate is vlogic. While it is set, one minimum NMOS in each ls_up pulls qb low, the shifters' own resting state, which gives pd high and so power-down. Neither state leaves a static path. The counter's bridges in the top level give 0 V while the vlogic node is at 0 V, as unpowered cells do. The datasheet says to drop en before removing vlogic.
-     - Rows vlogic_absent_out and vlogic_absent_current of benches/macro.sp's second run in the models configuration at every corner (vdd up at 0, vlogic at 0 V for 200 us): at most 4.0 mV on out and 3.4 nA from vdd at ff. Rows startup_absent, startup_present and clear_threshold of signoff/presence.toml on the latch's extraction, with the three shifters, over a 1 us and a 500 us vdd ramp with vlogic absent, before, with and 200 us after vdd. The same run on the whole extraction is the work of the issue "The macro drawn".
+     - Rows vlogic_absent_out and vlogic_absent_current of benches/macro.sp's second run in the models configuration at every corner (vdd up at 0, vlogic at 0 V for 200 us): at most 4.0 mV on out and 3.4 nA from vdd at ff (``.ci/run`` on commit d27b97c). Rows startup_absent, startup_present and clear_threshold of signoff/presence.toml on the latch's extraction, with the three shifters, over a 1 us and a 500 us vdd ramp with vlogic absent, before, with and 200 us after vdd. The same run on the whole extraction is the work of the issue "The macro drawn".
    * - R25
      - The macro puts the counter's 1.8 V cells in the IP. At ff, vlogic = 1.95 V is exactly their rating, and the stress row runs only where the counter is d_cosim, so no run judges those devices.
      - serious
@@ -146,7 +146,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The plan compared the macro run with the models configuration's figures at the same instants, but no such run existed: the pump bench boosts with len = 500 and its hold run starts in hold, so every side-by-side figure would differ by volts by construction.
      - serious
      - benches/macro.sp is the one deck for both configurations: the output at six fixed instants, the three engagements, the discharge time, the supply currents in hold and in power-down, and out and the supply current while vlogic is absent, each printed by measure/macro_post.py. It takes the top level's pins only, so the macro's extraction can stand in for the top level unchanged.
-     - Row macro_engagement of the models configuration at every corner (-0.500 periods at ss, tt and ff). The twin figures on the whole extraction, side by side in the README, are the work of the issue "The macro drawn".
+     - Row macro_engagement of the models configuration at every corner (-0.500 periods at ss, tt and ff, ``.ci/run`` on commit d27b97c). The twin figures on the whole extraction, side by side in the README, are the work of the issue "The macro drawn".
    * - R27
      - Magic's full rules find 30 licon.8a errors inside the 15 clkdlybuf4s15_1 cells that the flow's hold repair inserted; the kit's KLayout deck passes them. The macro's DRC would fail inside a kit cell.
      - serious (trial)

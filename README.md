@@ -42,17 +42,17 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises (len
 
 ## Results
 
-The figures below come from the run of `.ci/run` on commit 3f9f555 (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, the extracted ls_up and the extracted discharge switch. No row of the specification runs on a schematic, and signoff's table marks none of them so. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V. That run of `.ci/run` took 1580 s (26.3 minutes) on eight cores.
+The figures below come from the run of `.ci/run` on commit d27b97c (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, the extracted ls_up, the extracted discharge switch and the extracted presence latch. No row of the specification runs on a schematic, and signoff's table marks none of them so. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, cap and res high) and ff (3.6 V, 85 C, cap and res low), with vlogic at 1.8 V, 1.60 V and 1.95 V. That run of `.ci/run` took 1502 s (25.0 minutes) on eight cores.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Boost level | at least 6.8 V (7.5 V stretch) | 10.35 V | 8.81 V | 12.00 V |
-| Boost level, 8 mismatch samples | at least 6.8 V | 10.34 to 10.39 V | | |
+| Boost level, 8 mismatch samples | at least 6.8 V | 10.34 to 10.36 V | | |
 | Hold level over boost level | 0.65 to 0.85 | 0.729 | 0.723 | 0.735 |
 | Settling to 90 % of boost | at most 300 periods | 91.8 | 85.8 | 98.9 |
 | Ripple at boost, peak to peak | at most 20 mV | 2.91 mV | 2.89 mV | 2.92 mV |
-| Current from the 3.3 V rail, boost | at most 1.5 uA (1.0 uA stretch) | 0.571 uA | | |
-| Current from the 3.3 V rail, hold | at most 1.5 uA | 0.507 uA | | |
+| Current from the 3.3 V rail, boost | at most 1.5 uA (1.0 uA stretch) | 0.572 uA | | |
+| Current from the 3.3 V rail, hold | at most 1.5 uA | 0.508 uA | | |
 | Voltage stress over rating | at most 1.0 | | | 0.800 |
 | Bypass engagement against the count | -1 to +1 periods | 0.752 | 0.752 | 0.752 |
 | Model against transistors, boost (model bench) | within 0.3 V | 0.011 V | 0.011 V | 0.000 V |
@@ -64,20 +64,23 @@ The figures below come from the run of `.ci/run` on commit 3f9f555 (`signoff run
 | MIM stack balance, 5.1 V start (own rows, stack bench) | at most 1.0 | | | 0.671, and 0.787 worst of 8 mismatch samples |
 | MIM stacks cold, from the worst hot split, vdd 3.6 V (own row, stack bench, 8 mismatch samples) | at most 1.0 | | 0.780 | |
 | MIM stacks cold, from power-up (own rows, pump bench) | at most 1.0 | | C3 0.430, C4 0.445 | |
-| ls_up at ss, vdd 3.6 V (own rows) | ratio at least 2, delay at most 200 ns | | 5.46, 4.2 ns | |
+| ls_up at ss, vdd 3.6 V (own rows) | ratio at least 2, delay at most 200 ns | | 5.46, 4.3 ns | |
 | nocdrv dead time at ss, vdd 3.6 V (own row, 8 mismatch samples) | at least 20 ns | | 29.4 ns worst | |
-| nocdrv settled swing over vdd less 50 mV (own row) | at least 0 | 49.96 mV | 49.97 mV | 49.94 mV |
+| nocdrv settled swing over vdd less 50 mV (own row) | at least 0 | 49.96 mV | 49.96 mV | 49.94 mV |
 | Bypass latch errors at ss, vdd 3.6 V, ck edges of 1, 5 and 20 ns (own row, bypass bench, 8 mismatch samples) | 0 | | 0 | |
 | Power-down: en falling to out below 0.1 V, slower of the two runs (own row, power-down bench) | at most 200 us | 17.4 us | 17.9 us | 17.7 us |
-| Power-down: current from vdd, en low, clock running (own row) | at most 10 nA at ff | | | 3.18 nA |
-| Power-down: stress over rating through boost, discharge and restart (own row) | at most 1.0 at ff | | | 0.877 |
+| Power-down: current from vdd, en low, clock running (own row) | at most 10 nA at ff | | | 3.94 nA |
+| Power-down: stress over rating through boost, discharge and restart (own row) | at most 1.0 at ff | | | 0.8775 |
 | Power-down: bypass engagement after en rises, len = 3, from the gated clock's restart (own row) | -1 to +1 periods | -0.501 | -0.500 | -0.501 |
 | Power-down: highest phase, ck stopped low, stopped high or running (own row, core_down bench) | at most 50 mV | | | 5.4 mV |
 | Power-down: largest junction forward bias with out discharged (own row, core_down bench) | at most 100 mV | | | 11.6 mV |
+| vlogic absent: highest out, vdd up and vlogic at 0 V for 200 us (own row, macro deck) | at most 100 mV | 3.59 mV | 3.19 mV | 4.04 mV |
+| vlogic absent: mean current from vdd, last 20 periods before vlogic (own row, macro deck) | at most 10 nA | 0.404 nA | 0.184 nA | 3.43 nA |
+| Macro deck: bypass engagement, len = 3, farthest of power-up, restart and late vlogic (own row) | -1 to +1 periods | -0.5005 | -0.5002 | -0.5006 |
 
 The bypass engagement reads +0.75 periods where it read -0.25 before the counter took en. The pump bench ties en high and releases rst_n before the enable synchroniser has seen its two clock edges, so the interval lasts len periods of the gated pump clock, one clk period more than a count from rst_n (datasheet, restart timing). The stress at ff is now set by the off discharge switch's upper device (8.40 V drain to gate of its 10.5 V in boost), where it was set by D4's deep n-well junction (12.4 V of 16.3 V, unchanged). The settling counts from the release of rst_n, and the gated clock starts two periods after power-up, so it reads about 2 periods more than before.
 
-The rows of the stack bench and of nocdrv run on the schematics of those blocks, which are drawn only as parts of pump_core, and ls_up's rows run on its extraction. Every bench sets gear integration and a step limit, after a comparison with trapezoidal integration that the design notes record. Against the previous landing (b12998d, ls_up a schematic, trapezoidal integration) the boost current rose from 0.562 uA to 0.568 uA and the hold current from 0.497 uA to 0.504 uA, because the drawn shifters carry the wiring of their latch nodes. The model's error fell from 0.078 V to 0.011 V at tt, because trapezoidal ringing had lifted the model bench's own transistor run by 0.07 V.
+The rows of the stack bench and of nocdrv run on the schematics of those blocks, which are drawn only as parts of pump_core, and ls_up's rows run on its extraction. Every bench sets gear integration and a step limit, after a comparison with trapezoidal integration that the design notes record. Against the previous landing (b12998d, ls_up a schematic, trapezoidal integration) the boost current rose from 0.562 uA to 0.568 uA and the hold current from 0.497 uA to 0.504 uA, because the drawn shifters carry the wiring of their latch nodes. The model's error fell from 0.078 V to 0.011 V at tt, because trapezoidal ringing had lifted the model bench's own transistor run by 0.07 V. Against the run of `.ci/run` on commit 3f9f555, before the presence latch, the boost current rose from 0.571 uA to 0.572 uA and the hold current from 0.507 uA to 0.508 uA, the power-down current at ff from 3.18 nA to 3.94 nA (the latch and the shifters' set devices leak about 0.8 nA at 85 C), and the boost under mismatch reads 10.34 to 10.36 V where it read 10.34 to 10.39 V; of the other rows, only ls_up's delay (4.2 ns to 4.3 ns) and nocdrv's swing at ss (49.97 mV to 49.96 mV) moved at the table's digits.
 
 The drawn blocks have their own configurations, which `.ci/run` signs off with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extraction of each.
 
@@ -90,11 +93,11 @@ The drawn blocks have their own configurations, which `.ci/run` signs off with S
 | | | | departure from the cleared levels, vlogic before, with and 200 us after vdd, both ramps, at most 50 mV (startup_present) | 0.0001 mV | 0.0001 mV | 0.0038 mV |
 | | | | vlogic that clears the latch on a 500 us ramp, vdd 3.6 V, 8 mismatch samples, at most 1.44 V (clear_threshold) | | 1.146 V | |
 
-The figures of pump_core, ls_up and discharge come from the run of `.ci/run` on commit 3f9f555. ls_up has since gained its set device, and its ratio at ss with vdd 3.6 V is still 5.46 (`signoff sim signoff/ls_up.toml ls_up_flip --corner ss_m20C_3v0 --at vdd=3.6` on commit a48f9b8, extracted). The presence latch's figures come from `signoff sim signoff/presence.toml presence --corner CORNER -j 1` on commit a48f9b8, on its extraction with the three shifters as schematics. The latch sets absent to within microvolts of vdd: its figures are in mV, far below their limits, and the bench lists them as printed so.
+The figures of the four drawn blocks come from the same run of `.ci/run` on commit d27b97c, ls_up's with its set device. The CI run on d27b97c ran row startup_absent's 8 mismatch samples at tt only (0.0005 to 0.0006 mV); its figures at ss and ff come from `signoff run signoff/presence.toml` on commit 58f0be1, which runs them at all three corners and gave the same figures as that CI run for every other row of the latch. The latch is extracted and the three shifters are schematics in its bench. The latch sets absent to within microvolts of vdd: its figures are in mV, far below their limits, and the bench lists them as printed so.
 
 ### The macro's deck
 
-benches/macro.sp is the short deck that the macro will run on its whole extraction, stimulus and instants unchanged. Its first run powers up with len = 3 (both supplies ramp in 1 us, rst_n is released 0.75 T into the first period), lets the bypass engage, drops en 0.25 T into the high half of period 14, raises it 0.25 T after the falling edge that ends period 24, and ends after 40 periods. Its second run ramps vdd while vlogic and every logic pin stay at 0 V for 200 us, then raises vlogic with en low, and en 16.25 us later. Here it runs in the models configuration, on the extracted pump_core, ls_up, discharge and presence latch with the counter in d_cosim. The counter's bridges give 0 V while the vlogic node is at 0 V, as unpowered cells do. The figures come from `signoff sim signoff/robustbiaspump.toml macro --corner CORNER -j 1` on commit a48f9b8 (extracted).
+benches/macro.sp is the short deck that the macro will run on its whole extraction, stimulus and instants unchanged. Its first run powers up with len = 3 (both supplies ramp in 1 us, rst_n is released 0.75 T into the first period), lets the bypass engage, drops en 0.25 T into the high half of period 14, raises it 0.25 T after the falling edge that ends period 24, and ends after 40 periods. Its second run ramps vdd while vlogic and every logic pin stay at 0 V for 200 us, then raises vlogic with en low, and en 16.25 us later. Here it runs in the models configuration, on the extracted pump_core, ls_up, discharge and presence latch with the counter in d_cosim. The counter's bridges give 0 V while the vlogic node is at 0 V, as unpowered cells do. The figures come from the macro deck in the run of `.ci/run` on commit d27b97c (extracted); `signoff sim signoff/robustbiaspump.toml macro --corner CORNER` runs one corner.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -114,14 +117,14 @@ The pump bench also prints figures that no row bounds, from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Boost drift over the last 50 periods before the change (drift_mv) | 0.71 mV | 0.30 mV | 1.41 mV |
+| Boost drift over the last 50 periods before the change (drift_mv) | 0.71 mV | 0.30 mV | 1.42 mV |
 | Node 1's lowest level in boost (node1_low_v) | -0.39 V | -0.50 V | -0.26 V |
 | Node 1's deep n-well junction, mean forward current (dnw1_na) | 3.5 nA | 1.4 nA | 6.5 nA |
-| Node 1 in hold, highest level (hold_node1_v) | 10.7 mV | 8.1 mV | 13.5 mV |
+| Node 1 in hold, highest level (hold_node1_v) | 10.7 mV | 8.1 mV | 13.4 mV |
 | Bypass gate at the release of rst_n in the hold run (hold_gate_v) | 3.30 V | 3.00 V | 3.60 V |
 | Node 1 when the switch closes (switch_node1_v) | -190 mV | -258 mV | -114 mV |
 | Shortest phi1s high pulse, boost and reset runs (phi1s_min_pulse_periods) | 0.490 | 0.489 | 0.491 |
-| Switch opening after phi1 falls, reset run (reset_open_lag_ns) | 1.1 ns | 1.3 ns | 1.1 ns |
+| Switch opening after phi1 falls, reset run (reset_open_lag_ns) | 1.1 ns | 1.4 ns | 1.0 ns |
 | Worst unit of C3 and of C4 over the rating (stack3_unit_ratio, stack4_unit_ratio) | 0.514, 0.526 | 0.430, 0.445 | 0.605, 0.616 |
 
 The stress figure at ff is set by the off discharge switch's upper device (8.40 V from drain to gate of its 10.5 V), and D4's deep n-well junction follows it (12.4 V of its 16.3 V). Node 1 when the switch closes is now read at the switch gate's crossing itself, where the bench had read it at a time rounded to six digits, which put it 0.7 ns early on node 1's falling edge at tt (2.29 V). Node 1 in hold reaches 10.7 mV at tt: phi1 keeps running in hold, and its rising edge lifts the resting phi1s by about 17 mV through their drawn coupling, which C1 carries onto node 1 until the switch pulls it back. The crossings of supply, temperature and passives that the corners leave out are in doc/crossings.md, and the layouts are pictured below.
@@ -181,7 +184,7 @@ A bench that instantiates pump sets its parameters as usual. The testbench model
 
 model/run_model.py builds and runs the testbench for the scripts and the tests, and raises on a failed compile, a missing or unparsed line, or an echoed value that differs from the one sent. tests/test_model.py checks the boost and hold levels against the formulas within 5 mV at a_k = 1 and 0.9 with equal drops of 0.5 V, and with four different a_k and VD0 = 0.3 V.
 
-The model bench also runs the model and its own pump_core boost run from the same start, ck's first rising edge with every node at 0 V, and prints the periods that each takes to reach 90 % of its boost level (model_settle_periods, transistor_settle_periods). In the run of `.ci/run` on commit 3f9f555 they are 83.5 and 84.5 at ss, 90.5 and 90.6 at tt, and 98.5 and 97.8 at ff.
+The model bench also runs the model and its own pump_core boost run from the same start, ck's first rising edge with every node at 0 V, and prints the periods that each takes to reach 90 % of its boost level (model_settle_periods, transistor_settle_periods). In the run of `.ci/run` on commit d27b97c they are 83.5 and 84.5 at ss, 90.5 and 90.6 at tt, and 98.5 and 97.8 at ff.
 
 `make model-fall` and `make model-sweep` take the parameters from the model bench at CORNER (default tt_27C_3v3), which prints a1 to a4, c_pf, vd0_v, vd_v, vp_v, cl_pf and io_na into build/model/CORNER/spec/model/CORNER/command.log.
 

@@ -45,18 +45,18 @@ The corners below tie process, supply and temperature together: ss at 3.0 V and 
 
 ## Electrical characteristics
 
-The transistor figures come from the extracted pump_core, the extracted level shifters and the extracted discharge switch, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit 3f9f555. The model figures come from the model bench in the same run (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
+The transistor figures come from the extracted pump_core, the extracted level shifters, the extracted discharge switch and the extracted presence latch, in the run `signoff run signoff/robustbiaspump.toml` of `.ci/run` on commit d27b97c. The model figures come from the model bench in the same run (`signoff sim signoff/robustbiaspump.toml model --corner CORNER`).
 
 | Parameter | ss | tt | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Boost level | 8.81 V | 10.35 V | 12.00 V | at least 6.8 V | extracted |
-| Boost level, 8 mismatch samples at tt | | 10.34 to 10.39 V | | at least 6.8 V | extracted |
+| Boost level, 8 mismatch samples at tt | | 10.34 to 10.36 V | | at least 6.8 V | extracted |
 | Hold level | 6.38 V | 7.55 V | 8.82 V | | extracted |
 | Hold over boost | 0.723 | 0.729 | 0.735 | 0.65 to 0.85 | extracted |
 | Settling from the release of rst_n to 90 % of boost | 85.8 periods | 91.8 periods | 98.9 periods | at most 300 | extracted |
 | Ripple at boost, peak to peak | 2.89 mV | 2.91 mV | 2.92 mV | at most 20 mV | extracted |
-| Supply current in boost | | 0.571 uA | | at most 1.5 uA | extracted |
-| Supply current in hold | | 0.507 uA | | at most 1.5 uA | extracted |
+| Supply current in boost | | 0.572 uA | | at most 1.5 uA | extracted |
+| Supply current in hold | | 0.508 uA | | at most 1.5 uA | extracted |
 | Worst device voltage over its rating | | | 0.800 | at most 1.0 | extracted |
 | Bypass engagement against the count, en tied high | 0.752 periods | 0.752 periods | 0.752 periods | -1 to +1 | extracted |
 | Boost level, model | 8.80 V | 10.34 V | 12.00 V | | model |
@@ -107,7 +107,7 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises, so 
 
 ![Pump output](pump_output.png)
 
-The plot shows the pump bench at tt on the extracted core and level shifters (the pump bench's tt run in `.ci/run` on commit 3f9f555, plotted by measure/plot_output.py as `make datasheet-plots` does from `signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0`). The boost run holds after 500 periods, and the hold run starts in hold.
+The plot shows the pump bench at tt on the extracted core and level shifters (the pump bench's tt run in `.ci/run` on commit d27b97c, plotted by measure/plot_output.py as `make datasheet-plots` does from `signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0`). The boost run holds after 500 periods, and the hold run starts in hold.
 
 After hold rises, only the load current discharges the output capacitance, so the output falls along a straight line at Io/CL, 1 mV/us. At tt the model puts the fall from 10.34 V to within 1 % of the 7.56 V hold level at 721 periods (3.6 ms) after hold rises (`make model-fall CORNER=tt_27C_3v3`, model). If the boost interval is too short for the output to settle, the output at the change is lower, as the right-hand curve below shows.
 
@@ -128,7 +128,7 @@ en enters a synchroniser that en low clears at once, so discharge rises within a
 
 ### Power-down figures
 
-The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 400 periods, drops en for about 200 us with the clock running, changes len to 3 while en is low, and raises en 0.25 T after a falling clock edge. It runs until the bypass engages. Its second run drops en 0.25 T into a high clock half and stops clk high in the same period. The figures below come from `signoff sim signoff/robustbiaspump.toml powerdown --corner CORNER -j 1` on commit a48f9b8, on the extracted pump_core, ls_up, discharge and presence latch.
+The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 400 periods, drops en for about 200 us with the clock running, changes len to 3 while en is low, and raises en 0.25 T after a falling clock edge. It runs until the bypass engages. Its second run drops en 0.25 T into a high clock half and stops clk high in the same period. The figures below come from the power-down bench in the run of `.ci/run` on commit d27b97c (`signoff run signoff/robustbiaspump.toml`), on the extracted pump_core, ls_up, discharge and presence latch; `signoff sim signoff/robustbiaspump.toml powerdown --corner CORNER --samples 0` runs one corner.
 
 | Figure | ss | tt | ff | Limit |
 |---|---|---|---|---|
@@ -139,11 +139,11 @@ The power-down bench (benches/powerdown.sp) boosts from zero with len = 500 for 
 | Worst device voltage over its rating, whole run | 0.6579 | 0.7635 | 0.8775 | at most 1.0 at ff |
 | Bypass engagement after the restart, from the gated clock's first rise, less len | -0.500 periods | -0.501 periods | -0.501 periods | -1 to +1 |
 
-The power-down current at ff was 3.18 nA before the presence latch (the run of `.ci/run` on commit 3f9f555): the latch and the shifters' set devices leak about 0.8 nA at 85 C. The worst stress at every corner is the upper discharge device's drain to source and to body as en falls (9.21 V of 10.5 V at ff). The off switch leaks 15.4 pA into out at 12.0 V at ff (signoff/discharge.toml in the run of `.ci/run` on commit 3f9f555, extracted), 0.15 % of the sensor's 10 nA. With en low, pump_core's phases rest within 5.4 mV of vss and no transfer diode or balance element sees more than 11.6 mV of forward bias (benches/core_down.sp at ff in the run of `.ci/run` on commit 3f9f555, extracted, with ck stopped low, stopped high and running).
+The power-down current at ff was 3.18 nA before the presence latch (the run of `.ci/run` on commit 3f9f555): the latch and the shifters' set devices leak about 0.8 nA at 85 C. The worst stress at every corner is the upper discharge device's drain to source and to body as en falls (9.21 V of 10.5 V at ff). The off switch leaks 15.4 pA into out at 12.0 V at ff (signoff/discharge.toml in the run of `.ci/run` on commit d27b97c, extracted), 0.15 % of the sensor's 10 nA. With en low, pump_core's phases rest within 5.4 mV of vss and no transfer diode or balance element sees more than 11.6 mV of forward bias (benches/core_down.sp at ff in the same run, extracted, with ck stopped low, stopped high and running).
 
 ![Power-down](powerdown_output.png)
 
-The plot shows the power-down bench's first run at tt in the run of `.ci/run` on commit 3f9f555, before the presence latch (extracted, plotted by measure/plot_powerdown.py as `make datasheet-plots` does). pd is high for the first two clock periods after power-up, while the synchroniser waits for its clock edges.
+The plot shows the power-down bench's first run at tt in the run of `.ci/run` on commit d27b97c (extracted, plotted by measure/plot_powerdown.py as `make datasheet-plots` does). pd is high for the first two clock periods after power-up, while the synchroniser waits for its clock edges.
 
 ### Restart timing
 
@@ -159,7 +159,7 @@ vdd may come up before vlogic, with it or after it. While vlogic is absent, a pr
 
 **Rule: drop en before removing vlogic, and keep vlogic until out has discharged** (18 us at most at the three corners, Power-down figures). The shifters then keep pd at vdd after vlogic falls. The latch is set only by the vdd ramp, so it does not help when vlogic is removed while vdd stays up: with en still high, each shifter keeps its last state only on the charge of a floating node, the pump stops where the clock stood, and out is not discharged.
 
-The figures of the first table come from benches/macro.sp's second run (vdd ramping in 1 us at 0, vlogic and every logic pin at 0 V for 200 us, then vlogic with en low, and en 16.25 us later), `signoff sim signoff/robustbiaspump.toml macro --corner CORNER -j 1` on commit a48f9b8, on the extracted blocks with the counter in d_cosim, whose outputs are at 0 V while vlogic is, as unpowered cells give.
+The figures of the first table come from benches/macro.sp's second run (vdd ramping in 1 us at 0, vlogic and every logic pin at 0 V for 200 us, then vlogic with en low, and en 16.25 us later), the macro deck in the run of `.ci/run` on commit d27b97c (`signoff run signoff/robustbiaspump.toml`), on the extracted blocks with the counter in d_cosim, whose outputs are at 0 V while vlogic is, as unpowered cells give.
 
 | With vdd up and vlogic absent | ss | tt | ff | Limit |
 |---|---|---|---|---|
