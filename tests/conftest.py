@@ -1,5 +1,7 @@
 # Shared test helpers
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -38,6 +40,30 @@ def break_folder(folder, change):
         path.write_bytes(path.read_bytes().replace(*rest))
     else:
         raise ValueError(f"unknown change {kind}")
+
+
+def run_script(module, folder):
+    """Run a post script as signoff does, with SIGNOFF_DIR set to `folder`, or unset for None."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def printed_figures(text):
+    """The `name = value` lines of a post script's output, as a dict of strings."""
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+@pytest.fixture
+def script_runner():
+    return run_script
+
+
+@pytest.fixture
+def figures():
+    return printed_figures
 
 
 @pytest.fixture

@@ -1,17 +1,12 @@
 # Bypass post script tests
 
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.bypass_post import LatchError, judge_periods, summarize
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.6
 PERIOD = 5e-6
 STEP = 10e-9
@@ -181,15 +176,12 @@ def write_run_folder(folder, raw_writer, changes_by_run=None):
     return folder
 
 
-def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "measure.bypass_post"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+@pytest.fixture
+def run_post(script_runner):
+    return lambda folder: script_runner("measure.bypass_post", folder)
 
 
-def test_figures(tmp_path, raw_writer):
+def test_figures(tmp_path, raw_writer, run_post):
     folder = write_run_folder(tmp_path, raw_writer, {"edge_5": {3: (2.0, VDD), 2: None, 14: (0.4, 0.3)},
                                                      "edge_20": {7: (1.0, VDD)}})
     result = run_post(folder)
@@ -201,7 +193,7 @@ def test_figures(tmp_path, raw_writer):
     assert "edge_20.raw: period from 35.550 us: phi1s at 3.6 V with hold high" in result.stdout
 
 
-def test_figures_clean(tmp_path, raw_writer):
+def test_figures_clean(tmp_path, raw_writer, run_post):
     folder = write_run_folder(tmp_path, raw_writer, {"edge_1": {17: (1.8, VDD)}, "edge_20": {5: (0.4, 0.2)}})
     result = run_post(folder)
     assert result.returncode == 0, result.stderr
@@ -217,7 +209,7 @@ def test_figures_clean(tmp_path, raw_writer):
     (("replace", "run.sp", b".param vdd=3.6", b".param vdd={vcorner}"), "cannot evaluate .param vdd"),
     (("delete", "run.sp"), r"run\.sp: cannot read the netlist"),
 ])
-def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
+def test_failures(tmp_path, raw_writer, folder_breaker, change, message, run_post):
     folder = write_run_folder(tmp_path, raw_writer)
     folder_breaker(folder, change)
     result = run_post(folder)
@@ -227,7 +219,7 @@ def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
     assert "latch_errors" not in result.stdout
 
 
-def test_dead_clock_in_one_run(tmp_path, raw_writer):
+def test_dead_clock_in_one_run(tmp_path, raw_writer, run_post):
     folder = write_run_folder(tmp_path, raw_writer)
     raw_writer(folder / "edge_5.raw", {"time": time_axis(), "v(hold)": hold_wave(), "v(xdut.phi1)": np.full(time_axis().size, VDD),
                                       "v(xdut.phi1s)": np.zeros(time_axis().size)})
@@ -236,7 +228,7 @@ def test_dead_clock_in_one_run(tmp_path, raw_writer):
     assert "edge_5.raw: no complete phi1 pulse across 1.8 V" in result.stderr
 
 
-def test_no_run_folder(tmp_path):
+def test_no_run_folder(tmp_path, run_post):
     result = run_post(None)
     assert result.returncode != 0 and "SIGNOFF_DIR is not set" in result.stderr
     result = run_post(tmp_path / "missing")

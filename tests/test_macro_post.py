@@ -1,11 +1,7 @@
 # Macro post script tests
 
 import math
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,7 +9,6 @@ import pytest
 from measure.macro_post import MacroError, absent_window, out_at, supply_current, worst_engagement
 from measure.rawfile import read_raw
 
-ROOT = Path(__file__).resolve().parents[1]
 STEP = 0.05e-6
 PERIOD = 5e-6
 VDD = 3.3
@@ -176,18 +171,12 @@ def write_run_folder(tmp_path, raw_writer, enable_us=216.25):
     return folder
 
 
-def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "measure.macro_post"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+@pytest.fixture
+def run_post(script_runner):
+    return lambda folder: script_runner("measure.macro_post", folder)
 
 
-def figures(text):
-    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-
-
-def test_figures(tmp_path, raw_writer):
+def test_figures(tmp_path, raw_writer, run_post, figures):
     result = run_post(write_run_folder(tmp_path, raw_writer))
     print(result.stdout)
     assert result.returncode == 0, result.stderr
@@ -212,7 +201,7 @@ def test_figures(tmp_path, raw_writer):
     assert float(found["engagement_periods"]) == pytest.approx(0.9, abs=0.02)
 
 
-def test_en_before_vlogic_fails(tmp_path, raw_writer):
+def test_en_before_vlogic_fails(tmp_path, raw_writer, run_post):
     result = run_post(write_run_folder(tmp_path, raw_writer, enable_us=150))
     assert result.returncode != 0
     assert "before vlogic" in result.stderr, result.stderr
@@ -228,7 +217,7 @@ def test_en_before_vlogic_fails(tmp_path, raw_writer):
     (("replace", "run.sp", b"period=5u", b"cycle=5u"), "no .param period in the deck"),
     (("replace", "run.sp", b"len=3", b"len={n}"), "cannot evaluate .param len"),
 ])
-def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
+def test_failures(tmp_path, raw_writer, folder_breaker, change, message, run_post):
     folder = write_run_folder(tmp_path, raw_writer)
     folder_breaker(folder, change)
     result = run_post(folder)

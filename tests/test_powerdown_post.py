@@ -1,11 +1,8 @@
 # Power-down post script tests
 
 import math
-import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -215,19 +212,12 @@ def write_run_folder(tmp_path, raw_writer):
     return folder
 
 
-def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "measure.powerdown_post"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+@pytest.fixture
+def run_post(script_runner):
+    return lambda folder: script_runner("measure.powerdown_post", folder)
 
 
-def figures(text):
-    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-
-
-def test_figures(tmp_path, raw_writer):
+def test_figures(tmp_path, raw_writer, run_post, figures):
     result = run_post(write_run_folder(tmp_path, raw_writer))
     print(result.stdout)
     assert result.returncode == 0, result.stderr
@@ -249,7 +239,7 @@ def test_figures(tmp_path, raw_writer):
     (("replace", "run.sp", b"period=5u", b"period={cycle}"), "cannot evaluate .param period"),
     (("delete", "cells.spice"), r"cells\.spice: cannot read the netlist"),
 ])
-def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
+def test_failures(tmp_path, raw_writer, folder_breaker, change, message, run_post):
     folder = write_run_folder(tmp_path, raw_writer)
     folder_breaker(folder, change)
     result = run_post(folder)
@@ -259,7 +249,7 @@ def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
     assert "discharge_us =" not in result.stdout
 
 
-def test_stalled_discharge_reads_as_the_window(tmp_path, raw_writer):
+def test_stalled_discharge_reads_as_the_window(tmp_path, raw_writer, run_post, figures):
     folder = write_run_folder(tmp_path, raw_writer)
     time = axis(300)
     raw_writer(folder / "stop.raw", {
@@ -281,6 +271,6 @@ def test_stalled_discharge_reads_as_the_window(tmp_path, raw_writer):
     assert float(found["discharge_us"]) == pytest.approx(280.0, abs=0.1)
 
 
-def test_no_run_folder(tmp_path):
+def test_no_run_folder(tmp_path, run_post):
     result = run_post(None)
     assert result.returncode != 0 and "SIGNOFF_DIR is not set" in result.stderr

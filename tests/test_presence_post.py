@@ -1,10 +1,6 @@
 # Presence latch post script tests
 
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,7 +9,6 @@ from measure.presence_post import (PresenceError, clear_level, clear_vlogic, set
                                    settled_current, worst)
 from measure.rawfile import read_raw
 
-ROOT = Path(__file__).resolve().parents[1]
 STEP = 0.5e-6
 VDD = 3.3
 
@@ -198,18 +193,12 @@ def write_run_folder(tmp_path, raw_writer):
     return folder
 
 
-def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "measure.presence_post"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+@pytest.fixture
+def run_post(script_runner):
+    return lambda folder: script_runner("measure.presence_post", folder)
 
 
-def figures(text):
-    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-
-
-def test_figures(tmp_path, raw_writer):
+def test_figures(tmp_path, raw_writer, run_post, figures):
     result = run_post(write_run_folder(tmp_path, raw_writer))
     print(result.stdout)
     assert result.returncode == 0, result.stderr
@@ -228,7 +217,7 @@ def test_figures(tmp_path, raw_writer):
     (("replace", "absent_1us.raw", b"v(xdut.seen)", b"v(xdut.seem)"), r"node xdut\.seen is not among"),
     (("replace", "after_500us.raw", b"i(vvdd)", b"i(vvxx)"), r"i\(vvdd\)"),
 ])
-def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
+def test_failures(tmp_path, raw_writer, folder_breaker, change, message, run_post):
     folder = write_run_folder(tmp_path, raw_writer)
     folder_breaker(folder, change)
     result = run_post(folder)

@@ -1,10 +1,7 @@
 # Pump post script tests, end to end on a reduced run folder
 
-import os
 import re
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -60,12 +57,9 @@ def write_run_folder(folder, raw_writer, boost_peak=5.5, hold_peak=6.0):
     return folder
 
 
-def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "measure.pump_post"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+@pytest.fixture
+def run_post(script_runner):
+    return lambda folder: script_runner("measure.pump_post", folder)
 
 
 # The stacks' upper units (n1 over c3mid at 2.0 V, n1 over c4high at 2.5 V) see more than the
@@ -74,7 +68,7 @@ def run_post(folder):
     (5.5, 6.0, ("1.2000", "6.00 V of 5.0 V in the hold run at 0.040 ms", "0.8000", "0.7000")),
     (6.5, 6.0, ("1.3000", "6.50 V of 5.0 V in the boost run at 0.020 ms", "0.9000", "0.8000")),
 ])
-def test_figures(tmp_path, raw_writer, boost_peak, hold_peak, expected):
+def test_figures(tmp_path, raw_writer, boost_peak, hold_peak, expected, run_post):
     result = run_post(write_run_folder(tmp_path, raw_writer, boost_peak, hold_peak))
     print(result.stdout)
     assert result.returncode == 0, result.stderr
@@ -103,7 +97,7 @@ def test_figures(tmp_path, raw_writer, boost_peak, hold_peak, expected):
     (("replace", "run.sp", b".PARAM VDD = 3.6", b".param vdd={vcorner}"), "cannot evaluate .param vdd"),
     (("replace", "cells.spice", b"XC1 n1 phi1s", b"XC1 n1 phi2s"), r"boost\.raw: node xdut\.xcore\.phi2s is not among"),
 ])
-def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
+def test_failures(tmp_path, raw_writer, folder_breaker, change, message, run_post):
     folder = write_run_folder(tmp_path, raw_writer)
     folder_breaker(folder, change)
     result = run_post(folder)
@@ -113,7 +107,7 @@ def test_failures(tmp_path, raw_writer, folder_breaker, change, message):
     assert "stress_ratio" not in result.stdout
 
 
-def test_dead_clock(tmp_path, raw_writer):
+def test_dead_clock(tmp_path, raw_writer, run_post):
     folder = write_run_folder(tmp_path, raw_writer)
     raw_writer(folder / "reset.raw", {"time": np.arange(POINTS) * STEP, "v(vdd)": np.full(POINTS, 3.6),
                                       "v(en)": np.zeros(POINTS), "v(vout)": np.zeros(POINTS),
@@ -126,7 +120,7 @@ def test_dead_clock(tmp_path, raw_writer):
     assert "xdut.xcore.phi1s in the reset run: no complete high pulse across 1.8" in result.stderr
 
 
-def test_no_run_folder(tmp_path):
+def test_no_run_folder(tmp_path, run_post):
     result = run_post(None)
     assert result.returncode != 0 and "SIGNOFF_DIR is not set" in result.stderr
     result = run_post(tmp_path / "missing")
