@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/counter_cosim.so
 COSIM_TOP := counter_cosim
 COSIM_SRC := rtl/$(COSIM_TOP).sv rtl/counter.sv
 
-.PHONY: all cosim cosim-order gds layout-png crossings flow sim stopped test signoff clean python-deps model-bench model-fall model-sweep budget datasheet-plots
+.PHONY: all cosim cosim-order gds macro lef layout-png crossings flow sim stopped test signoff clean python-deps model-bench model-fall model-sweep budget datasheet-plots
 
 all: cosim gds
 
@@ -37,7 +37,8 @@ GDS := build/gds/pump_core.gds
 LS_UP_GDS := build/gds/ls_up.gds
 DISCHARGE_GDS := build/gds/discharge.gds
 PRESENCE_GDS := build/gds/presence.gds
-LAYOUT_SRC := $(filter-out layout/ls_up.py layout/discharge.py layout/presence.py,$(wildcard layout/*.py))
+MACRO_GDS := build/gds/robustbiaspump.gds
+LAYOUT_SRC := $(filter-out layout/ls_up.py layout/discharge.py layout/presence.py layout/robustbiaspump.py layout/plot_core.py,$(wildcard layout/*.py))
 
 gds: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS) $(PRESENCE_GDS)
 
@@ -53,12 +54,13 @@ $(DISCHARGE_GDS): layout/discharge.py layout/diode_row.py layout/common.py
 $(PRESENCE_GDS): layout/presence.py layout/ls_up.py layout/common.py
 	$(LAYOUT_PYTHON) layout/presence.py $@
 
-# pictures of the drawn blocks for the docs
-layout-png: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS) $(PRESENCE_GDS)
+# pictures of the drawn blocks and the macro for the docs
+layout-png: $(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS) $(PRESENCE_GDS) $(MACRO_GDS)
 	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/pump_core_layout.png 1200 520
 	$(LAYOUT_PYTHON) layout/plot_core.py $(LS_UP_GDS) doc/ls_up_layout.png 600 400
 	$(LAYOUT_PYTHON) layout/plot_core.py $(DISCHARGE_GDS) doc/discharge_layout.png 600 400
 	$(LAYOUT_PYTHON) layout/plot_core.py $(PRESENCE_GDS) doc/presence_layout.png 600 400
+	$(LAYOUT_PYTHON) layout/plot_core.py $(MACRO_GDS) doc/robustbiaspump_layout.png 750 600
 
 # block benches and the pump bench at the crossings, outside CI
 crossings: cosim gds
@@ -75,6 +77,36 @@ flow: $(FLOW_VIEWS)
 $(FLOW_VIEWS) &: $(FLOW_SRC)
 	mkdir -p $(FLOW_DIR)
 	sh flow/run_flow.sh $(abspath $(FLOW_DIR))
+
+# the macro: the blocks and the counter's routed block placed and wired, and its LEF
+$(MACRO_GDS): layout/robustbiaspump.py layout/common.py flow/def_pins.py flow/pins.txt \
+		$(GDS) $(LS_UP_GDS) $(DISCHARGE_GDS) $(PRESENCE_GDS) $(FLOW_VIEWS)
+	$(LAYOUT_PYTHON) layout/robustbiaspump.py $@
+
+# the macro's LEF, written by Magic from its GDS in a scratch folder
+MACRO_LEF := build/lef/robustbiaspump.lef
+MACRO_PINS := clk:input:signal rst_n:input:signal en:input:signal \
+	$(foreach bit,9 8 7 6 5 4 3 2 1 0,len$(bit):input:signal) \
+	out:output:analog vdd:inout:power vlogic:inout:power vss:inout:ground
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+macro: $(MACRO_GDS) $(MACRO_LEF)
+
+lef: $(MACRO_LEF)
+
+# Magic exits with 0 after most errors, so the recipe looks for every PIN itself.
+$(MACRO_LEF): $(MACRO_GDS) layout/write_lef.tcl
+	test -f $(MAGIC_RC) || { echo "no $(MAGIC_RC): set PDK_ROOT"; exit 1; }
+	rm -rf $(basename $@) $@ $@.new $@.new.bad
+	mkdir -p $(basename $@)
+	cd $(basename $@) && LEF_GDS=$(abspath $<) LEF_CELL=$(notdir $(basename $@)) LEF_OUT=$(abspath $@).new \
+		LEF_PINS="$(MACRO_PINS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/write_lef.tcl) \
+		< /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	grep "^write_lef:" $(basename $@)/magic.log
+	for pin in $(MACRO_PINS); do \
+		grep -Eq "^ *PIN $${pin%%:*} *$$" $@.new || { echo "$@.new has no PIN $${pin%%:*}"; exit 1; }; \
+	done
+	mv $@.new $@
 
 # pump bench at one corner, without the mismatch samples
 sim: cosim gds
@@ -122,4 +154,4 @@ clean:
 	rm -rf build
 
 python-deps:
-	python3 -c "import numpy, pytest, matplotlib" 2>/dev/null || python3 -m pip install --quiet numpy pytest matplotlib
+	python3 -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || python3 -m pip install --quiet numpy pytest matplotlib klayout

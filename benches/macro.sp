@@ -48,19 +48,21 @@ xdut clk rst_n en len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlog
 CLOAD out 0 10p
 ILOAD out 0 10n
 
-.option method=gear
+* With the default reltol of 1e-3 the routed counter's flip-flops, on the whole extraction, let the
+* master's new value through the still open slave at the clock's rising edge, so they change on the
+* wrong edge. At 1e-4 every flip-flop changes on the falling edge, as the RTL does.
+.option method=gear reltol=1e-4
 
 .control
 set filetype=binary
 
-* Save the pins, both supply currents, the shifted signals and the bypass gate. A name that
-* a run lacks is passed over, and a reset drops the list.
-set saved = ( clk rst_n en out vdd vlogic i(vdd) i(vlogic) )
-set saved = ( $saved xdut.ck xdut.hold xdut.pd xdut.absent xdut.xcore.switch_gate )
+* Save every net and both supply currents, since the stress scan reads every terminal of every
+* kit device, but not the devices' internal body nodes, which are five in six of all the nodes on
+* the whole extraction. A reset drops the list.
 
 * sequence run: power-up, bypass engaging, discharge and restart, 40 periods
 reset
-save $saved
+save nointernals
 tran 10n 200u 0 100n uic
 write sequence.raw
 
@@ -73,7 +75,7 @@ alterparam ten=216.25u
 alterparam toff=1
 alterparam ton=2
 reset
-save $saved
+save nointernals
 tran 10n 281.25u 0 100n uic
 write absent.raw
 .endc

@@ -27,20 +27,11 @@ RDRIVE hold_cell hold_in 3k
 RCLOCK clock_cell clock_in 3k
 RDOWN discharge_cell discharge_in 3k
 
-* vlogic presence latch, which sets every shifter while vlogic is absent
-xpresence vlogic absent vdd vss presence
+* presence latch, shifters, pump and discharge switch
+.include robustbiaspump_analog.sp
 
-* level shifters
-xshiftclock clock_in absent ck ckb vlogic vdd vss ls_up
-xshifthold hold_in absent hold holdb vlogic vdd vss ls_up
-xshiftdown discharge_in absent pd pdb vlogic vdd vss ls_up
-
-* pump and its deep n-well junctions
-xcore ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss pump_core
+* deep n-well junctions of the pump's islands and of the discharge switch's island
 xjunctions n1 n2 n3 n4 c3mid c4low c4high vss dnw_junctions
-
-* output discharge switch and its island's junctions
-xdischarge out dmid pd vdd vss discharge
 xdischarge_junctions dmid vdd vss discharge_junctions
 
 .ends robustbiaspump

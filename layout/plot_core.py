@@ -1,6 +1,6 @@
 """Layout pictures for the docs"""
 
-# Generates doc/pump_core_layout.png and doc/ls_up_layout.png from build/gds (make layout-png).
+# Generates the layout pictures in doc from build/gds (make layout-png).
 # Usage: plot_core.py GDS PNG [WIDTH HEIGHT], size in pixels.
 
 import os
@@ -22,6 +22,7 @@ view.load_layer_props(layers)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 view.zoom_fit()
 
 # hide markers and labels, which clutter a picture this small

@@ -5,10 +5,11 @@ import sys
 import numpy as np
 
 from measure import MeasureError, run_folder
-from measure.netlist import param_value, read_params
+from measure.netlist import param_value, read_params, run_devices
 from measure.powerdown_post import discharge_time, en_window, mean_supply_current, restart_error
 from measure.pulses import crossings
 from measure.rawfile import read_raw
+from measure.stress import rating_lines, stress_in_run, worst_stresses
 
 # Probe names, as in the top level's schematic
 EN_NODE = "en"
@@ -16,7 +17,9 @@ RESET_NODE = "rst_n"
 OUT_NODE = "out"
 VLOGIC_NODE = "vlogic"
 CLOCK_NODE = "xdut.ck"
-SWITCH_NODE = "xdut.xcore.switch_gate"
+# The bypass gate is inside pump_core in the schematic and a net of the flat macro once extracted.
+SWITCH_NODES = ("xdut.xcore.switch_gate", "xdut.xcore_switch_gate")
+CIRCUIT = "robustbiaspump"
 VDD_SUPPLY = "i(vdd)"
 VLOGIC_SUPPLY = "i(vlogic)"
 
@@ -26,6 +29,7 @@ HOLD_WINDOW = (8, 14)
 ABSENT_PERIODS = 20
 DOWN_PERIODS = 5
 PRESENT_V = 0.5
+SHOWN_STRESSES = 5
 
 
 class MacroError(MeasureError):
@@ -54,9 +58,18 @@ def first_rise(time, values, threshold, what):
     return float(rises[0])
 
 
+def switch_gate(raw):
+    """The bypass gate under its schematic or its extracted name, whichever the record holds."""
+    found = [name for name in SWITCH_NODES if f"v({name})" in raw.vectors or name in raw.vectors]
+    if len(found) != 1:
+        raise MacroError(f"{raw.path.name}: expected one of {' and '.join(SWITCH_NODES)} among its vectors, "
+                         f"found {len(found)}")
+    return raw.voltage(found[0])
+
+
 def engagement(raw, after, period, length, vdd):
     """Bypass engagement, in periods from the gated clock's first rise after `after`, less len."""
-    error, restart, engage = restart_error(raw.time, raw.voltage(CLOCK_NODE), raw.voltage(SWITCH_NODE),
+    error, restart, engage = restart_error(raw.time, raw.voltage(CLOCK_NODE), switch_gate(raw),
                                            after, period, length, vdd / 2, vdd / 2)
     return error, restart, engage
 
@@ -81,8 +94,9 @@ def absent_window(raw, period):
 def main():
     folder = run_folder()
 
-    # read the corner's supplies and the deck's timing
-    params = read_params(folder / "run.sp")
+    # read the corner's supplies, the deck's timing and the devices under check
+    deck, devices, models = run_devices(folder, CIRCUIT)
+    params = read_params(deck)
     vdd = param_value(params, "vdd")
     vlogic = param_value(params, "vlogic")
     period = param_value(params, "period")
@@ -92,7 +106,9 @@ def main():
 
     # sequence run
     raw = read_raw(folder / "sequence.raw")
-    print(f"read {raw.path.name} with {raw.time.size} points up to {raw.time[-1] * 1e6:.2f} us")
+    print(f"read {raw.path.name} with {raw.time.size} points and {len(raw.vectors)} vectors "
+          f"up to {raw.time[-1] * 1e6:.2f} us")
+    records = stress_in_run(devices, "sequence", raw)
     for count in OUT_PERIODS:
         print(f"out_{count}t_v = {out_at(raw, count * period):.4f}")
 
@@ -129,7 +145,9 @@ def main():
 
     # absent run
     raw = read_raw(folder / "absent.raw")
-    print(f"read {raw.path.name} with {raw.time.size} points up to {raw.time[-1] * 1e6:.2f} us")
+    print(f"read {raw.path.name} with {raw.time.size} points and {len(raw.vectors)} vectors "
+          f"up to {raw.time[-1] * 1e6:.2f} us")
+    records += stress_in_run(devices, "absent", raw)
     start, arrival = absent_window(raw, period)
     before = raw.time <= arrival
     out = raw.voltage(OUT_NODE)
@@ -156,6 +174,24 @@ def main():
     name, value = worst_engagement(errors)
     print(f"farthest engagement from len in the {name} run")
     print(f"engagement_periods = {value:.4f}")
+
+    # worst stress over both runs, with the nets of each pair
+    terminals = {device.name: device.terminals for device in devices}
+    worst = worst_stresses(records)
+    for record in worst[:SHOWN_STRESSES]:
+        nets = [terminals[record.device][end] for end in record.pair.split("-")]
+        print(f"stress {record.ratio:.3f} on {record.device} {record.pair} ({' to '.join(nets)}), "
+              f"{abs(record.volts):.3f} V of {record.rating} V in the {record.run} run at {record.time * 1e6:.2f} us")
+    print(f"stress_ratio = {worst[0].ratio:.4f}")
+    for line in rating_lines(models):
+        print(line)
+
+    # worst of each model, so that the analog devices show beside the counter's
+    for model in models:
+        record = next(record for record in worst if record.model == model)
+        nets = [terminals[record.device][end] for end in record.pair.split("-")]
+        print(f"worst {model}: {record.ratio:.3f} on {record.device} {record.pair} ({' to '.join(nets)}), "
+              f"{abs(record.volts):.3f} V in the {record.run} run at {record.time * 1e6:.2f} us")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from measure import MeasureError
 KIT_TERMINALS = (
     ("sky130_fd_pr__nfet_", ("d", "g", "s", "b")),
     ("sky130_fd_pr__pfet_", ("d", "g", "s", "b")),
+    ("sky130_fd_pr__special_nfet_", ("d", "g", "s", "b")),
     ("sky130_fd_pr__cap_mim_", ("c0", "c1")),
     ("sky130_fd_pr__diode_", ("a", "c")),
     ("sky130_fd_pr__model__parasitic__diode_", ("a", "c")),
@@ -17,6 +18,9 @@ KIT_TERMINALS = (
 # The discharge island's p-well junction is the kit's pw2dn without its series resistance, as a
 # .model of the simulation-only include, and is rated as the kit's pw2dn.
 JUNCTION_MODELS = {"pw2dn_island": ("a", "c")}
+# The tie cells of the standard cell library hold a short poly resistor, which has no voltage rating
+# of its own and is listed with the ideal elements.
+UNRATED_MODELS = ("sky130_fd_pr__res_generic_po",)
 GROUND = ("0", "gnd")
 TOKEN = re.compile(r"""(?:[^\s{'"]+|\{[^}]*\}|'[^']*'|"[^"]*")+""")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*")
@@ -227,6 +231,11 @@ def kit_devices(netlist, within):
                          inside or model == within, stack + [model])
                 elif kit_terminals(model):
                     add_device(element, full, model, nodes, inside)
+                elif model in UNRATED_MODELS:
+                    if len(nodes) != 2:
+                        raise NetlistError(f"{element.where}: {element.name} has {len(nodes)} nodes, {model} has 2")
+                    if inside:
+                        ideals.append(IdealElement(full, tuple(nodes), model))
                 else:
                     raise NetlistError(f"{element.where}: {element.name} uses {model}, neither a subcircuit in the netlist nor a known kit device")
 

@@ -7,8 +7,9 @@ import numpy as np
 from measure import MeasureError
 
 HV_FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-LV_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
-           "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_lvt")
+# The standard cells' latches use the special 1.8 V NFET, rated as the others.
+LV_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__special_nfet_01v8",
+           "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_lvt")
 FET_PAIRS = ("g-s", "b-s", "g-b", "d-s", "d-g", "d-b")
 
 # rating table: models, terminal pairs, volts, source

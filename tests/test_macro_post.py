@@ -18,7 +18,14 @@ RUN_SP = """* run at tt, 3.3 V, 27 C
 .param vlogic=1.8
 .param period=5u tedge=5n tstart=2.5u
 .param len=3
+xdut clk rst_n en len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic 0 robustbiaspump
 """
+
+# one 10.5 V device from out and one 1.8 V device across vlogic
+HV_DEVICE = "XHV out vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+LV_DEVICE = "XLV vlogic vlogic vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+CELLS = (".subckt robustbiaspump clk rst_n en len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic vss\n"
+         "{devices}.ends robustbiaspump\n")
 
 
 def axis(stop_us):
@@ -162,10 +169,11 @@ def test_worst_engagement_of_nothing_fails():
 
 
 # whole post script on a run folder
-def write_run_folder(tmp_path, raw_writer, enable_us=216.25):
+def write_run_folder(tmp_path, raw_writer, enable_us=216.25, devices=HV_DEVICE + LV_DEVICE):
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "run.sp").write_text(RUN_SP)
+    (folder / "cells.spice").write_text(CELLS.format(devices=devices))
     raw_writer(folder / "sequence.raw", sequence_run(axis(200)))
     raw_writer(folder / "absent.raw", absent_run(axis(281.25), enable_us))
     return folder
@@ -199,6 +207,33 @@ def test_figures(tmp_path, raw_writer, run_post, figures):
     assert float(runs["absent"]) == pytest.approx(0.9, abs=0.02)
     assert "farthest engagement from len in the absent run" in result.stdout
     assert float(found["engagement_periods"]) == pytest.approx(0.9, abs=0.02)
+    assert float(found["stress_ratio"]) == pytest.approx(1.8 / 1.95, rel=1e-4)
+
+
+@pytest.mark.parametrize("devices", [HV_DEVICE + LV_DEVICE, LV_DEVICE + HV_DEVICE])
+def test_worst_stress_in_both_orders(tmp_path, raw_writer, run_post, figures, devices):
+    result = run_post(write_run_folder(tmp_path, raw_writer, devices=devices))
+    assert result.returncode == 0, result.stderr
+    # Pairs of one device can tie (d-s and d-b here), so the device and its nets are compared.
+    stresses = re.findall(r"^stress (\S+) on (\S+) \S+ \((.*)\),", result.stdout, re.MULTILINE)
+    assert stresses[0][1:] == ("xdut.xlv", "vlogic to 0")
+    assert float(stresses[0][0]) == pytest.approx(1.8 / 1.95, abs=1e-3)
+    hv = [stress for stress in stresses if stress[1] == "xdut.xhv"]
+    assert hv[0][2] == "out to 0"
+    assert float(hv[0][0]) == pytest.approx(7.375 / 10.5, abs=1e-3)
+    assert float(figures(result.stdout)["stress_ratio"]) == pytest.approx(1.8 / 1.95, rel=1e-4)
+    per_model = dict(re.findall(r"^worst (\S+): (\S+) on ", result.stdout, re.MULTILINE))
+    assert float(per_model["sky130_fd_pr__nfet_g5v0d10v5"]) == pytest.approx(7.375 / 10.5, abs=1e-3)
+    assert float(per_model["sky130_fd_pr__nfet_01v8"]) == pytest.approx(1.8 / 1.95, abs=1e-3)
+
+
+def test_extracted_switch_gate_name(tmp_path, raw_writer, run_post, figures, folder_breaker):
+    folder = write_run_folder(tmp_path, raw_writer)
+    for name in ("sequence.raw", "absent.raw"):
+        folder_breaker(folder, ("replace", name, b"v(xdut.xcore.switch_gate)", b"v(xdut.xcore_switch_gate)"))
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    assert float(figures(result.stdout)["engagement_periods"]) == pytest.approx(0.9, abs=0.02)
 
 
 def test_en_before_vlogic_fails(tmp_path, raw_writer, run_post):
@@ -212,7 +247,10 @@ def test_en_before_vlogic_fails(tmp_path, raw_writer, run_post):
     (("delete", "absent.raw"), r"absent\.raw: cannot read the raw file"),
     (("cut", "sequence.raw"), r"sequence\.raw: truncated"),
     (("replace", "sequence.raw", b"v(xdut.xcore.switch_gate)", b"v(xdut.xcore.switch_gats)"),
-     r"node xdut\.xcore\.switch_gate is not among"),
+     r"expected one of xdut\.xcore\.switch_gate and xdut\.xcore_switch_gate among its vectors, found 0"),
+    (("replace", "absent.raw", b"v(vlogic)", b"v(vlogix)"), r"node vlogic is not among"),
+    (("delete", "cells.spice"), r"cells\.spice"),
+    (("replace", "cells.spice", b"sky130_fd_pr__nfet_01v8", b"nokit_nfet"), r"neither a subcircuit in the netlist nor a known kit device"),
     (("replace", "sequence.raw", b"i(vlogic)", b"i(vlogix)"), r"no i\(vlogic\)"),
     (("replace", "run.sp", b"period=5u", b"cycle=5u"), "no .param period in the deck"),
     (("replace", "run.sp", b"len=3", b"len={n}"), "cannot evaluate .param len"),

@@ -50,6 +50,14 @@ def test_island_junction_is_rated(cases, tmp_path):
     assert found["xdut.xcore.dpw"] == ("pw2dn_island", {"a": "vout", "c": "0"})
 
 
+def test_tie_cell_resistor_is_unrated(cases, tmp_path):
+    files = copy_case(cases, tmp_path, "Cwire out vss 5f", "Xtie out vss sky130_fd_pr__res_generic_po w=0.48 l=0.045")
+    devices, ideals = kit_devices(read_netlist(files), "robustbiaspump")
+    assert "xdut.xcore.xtie" not in {device.name for device in devices}
+    assert ("xdut.xcore.xtie", ("vout", "0"), "sky130_fd_pr__res_generic_po") in \
+        [(element.name, element.nodes, element.value) for element in ideals]
+
+
 def test_last_vdd_wins(cases):
     params = read_params(cases / "pump_run" / "run.sp")
     assert param_value(params, "vdd") == 3.6
@@ -74,6 +82,7 @@ def test_param_errors():
     ("sky130_fd_pr__cap_mim_m3_1", "mystery_cap", "xc1 uses mystery_cap, neither a subcircuit"),
     ("XM1 out in vss vss", "XM1 out in vss", "xm1 has 3 nodes, sky130_fd_pr__nfet_01v8 has 4 terminals"),
     ("xd1 n1 out xfer_diode", "xd1 n1 xfer_diode", "xd1 has 1 nodes, xfer_diode has 2 ports"),
+    ("Cwire out vss 5f", "Xtie out sky130_fd_pr__res_generic_po w=0.48", "xtie has 1 nodes, sky130_fd_pr__res_generic_po has 2"),
     ("Cwire out vss 5f", "Dwire out vss ideal", "dwire is not a kit device"),
     ("Cwire out vss 5f", "Dwire out vss pw2dn", "dwire is not a kit device"),
     ("xdut vdd 0 vout en robustbiaspump", "* xdut", "no instance of robustbiaspump"),

@@ -129,3 +129,14 @@ def test_worst_stack_unit_missing(tmp_path, raw_writer):
         worst_touching(worst, STACK, ("c3mid",), (MIM,))
     with pytest.raises(StressError, match="no stress recorded"):
         worst_touching([], STACK, ("mid",), (MIM,))
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8",
+                                   "sky130_fd_pr__pfet_01v8_hvt"])
+def test_standard_cell_fets_at_their_rating(tmp_path, raw_writer, model):
+    # 1.95 V from drain to source is exactly the rating of a 1.8 V FET
+    device = KitDevice("xc", model, {"d": "drain", "g": "0", "s": "0", "b": "0"})
+    raw = run_file(tmp_path, raw_writer, "boost", drain=1.95)
+    worst = worst_stresses(stress_in_run([device], "boost", raw))[0]
+    assert worst.ratio == pytest.approx(1.0)
+    assert kit_terminals(model) == ("d", "g", "s", "b")

@@ -35,7 +35,9 @@ While en is low the counter stops the pump clock, every phase rests low, and the
 | pump_core | cells/pump_core.sp, drawn by layout/pump_core.py | ck hold pd out n1 n2 n3 n4 c3mid c4low c4high vdd vss |
 | discharge | cells/discharge.sp, drawn by layout/discharge.py | out mid pd vdd vss |
 | dnw_junctions, discharge_junctions | cells/dnw_junctions.sp (simulation only) | n1 n2 n3 n4 c3mid c4low c4high vss, mid vdd vss |
-| robustbiaspump | cells/robustbiaspump.sp | clk rst_n en len9 ... len0 out vdd vlogic vss |
+| robustbiaspump, models configuration | cells/robustbiaspump.sp, the counter in d_cosim | clk rst_n en len9 ... len0 out vdd vlogic vss |
+| robustbiaspump, the macro | cells/robustbiaspump_macro.sp, the counter's routed gates; drawn by layout/robustbiaspump.py | clk rst_n en len9 ... len0 out vdd vlogic vss |
+| the analog part of both | cells/robustbiaspump_analog.sp, instance lines included inside both tops | |
 | counter | rtl/counter.sv | clk rst_n en len[9:0] hold pump_clk discharge |
 
 The counter's hold rises on the len-th falling clock edge after rst_n rises (len from 3 to 1023), and is high at all times when len = 0. en low clears the counter's enable synchroniser at once and raises discharge, and the counter gates the pump clock while clk is low, so the gated clock has no runt pulse. After en rises, the boost lasts len falling edges of the gated clock.
@@ -248,11 +250,12 @@ make model-fall   # runs the model bench at typical, then the model's fall from 
 make model-sweep  # the same bench, then the model against load current and len
 make crossings    # runs the block benches and the pump bench at the crossings (doc/crossings.md)
 make stopped      # stops the clock after a boost, at typical and at fast and hot, for the datasheet
-make layout-png   # redraws the four layout pictures in doc from the GDS
+make layout-png   # redraws the layout pictures of the four blocks and the macro in doc from the GDS
 make flow         # takes the counter through the stock flow to its routed block in build/flow (GDS, DEF, powered netlist)
+make macro        # draws the macro with the routed counter into build/gds/robustbiaspump.gds and writes its LEF in build/lef
 ```
 
-`make signoff` runs the whole sign-off of the circuit (`signoff run signoff/robustbiaspump.toml`), and `signoff run signoff/pump_core.toml`, `signoff/ls_up.toml`, `signoff/discharge.toml` and `signoff/presence.toml` those of the drawn blocks. The macro's deck runs one corner at a time with `signoff sim signoff/robustbiaspump.toml macro --corner tt_27C_3v3`. `.ci/run` is what CI runs. The block benches are run one corner at a time while designing, for example `signoff sim signoff/robustbiaspump.toml nocdrv --corner ss_m20C_3v0 --at vdd=3.6`.
+`make signoff` runs the whole sign-off of the circuit (`signoff run signoff/robustbiaspump.toml`), and `signoff run signoff/pump_core.toml`, `signoff/ls_up.toml`, `signoff/discharge.toml` and `signoff/presence.toml` those of the drawn blocks. `signoff run signoff/robustbiaspump_macro.toml` signs off the macro (after `make macro`), and its deck runs one corner at a time on the whole extraction with `signoff sim signoff/robustbiaspump_macro.toml macro --corner tt_27C_3v3`, or with the counter in d_cosim with `signoff sim signoff/robustbiaspump.toml macro --corner tt_27C_3v3`. `.ci/run` is what CI runs. The block benches are run one corner at a time while designing, for example `signoff sim signoff/robustbiaspump.toml nocdrv --corner ss_m20C_3v0 --at vdd=3.6`.
 
 ## Layout of the repository
 
@@ -263,10 +266,10 @@ make flow         # takes the counter through the stock flow to its routed block
 | tb | the counter's testbenches and their runner, the whole-IP model's known-answer testbench, and the d_cosim pin-order deck |
 | model | the real-number model, the model of the whole IP, the model's testbench and the scripts that run it |
 | benches | the pump bench, the power-down bench, the macro's deck, the block benches (the presence latch's start-up among them), pump_core's dead-time bench, and the stopped-clock bench with its configuration (benches/datasheet.toml) |
-| layout | the klayout.db scripts of pump_core (one module a region), ls_up, discharge and the presence latch, and the picture script |
+| layout | the klayout.db scripts of pump_core (one module a region), ls_up, discharge, the presence latch and the macro, the macro's LEF script for Magic, and the picture script |
 | crossings | the configuration and script of the crossing runs |
 | measure | Python measurements that .meas cannot make (voltage stress, phi1s pulse widths, bypass latch periods, the power-down bench's and the macro deck's times and currents, the presence latch's start-up levels) |
 | flow | the counter's flow configuration, SDC and pin plan, the flow script, the DEF pin reader, the per-corner timing script and the report reader |
-| signoff | the sign-off configurations (the circuit, and pump_core, ls_up, discharge and the presence latch as drawn), the locked limits and the pending list |
+| signoff | the sign-off configurations (the circuit, the macro, and pump_core, ls_up, discharge and the presence latch as drawn), the locked limits and the pending list |
 | tests | measurement tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc | the datasheet, design notes, the design review table, the crossing table, and the plots and layout pictures |

@@ -218,6 +218,34 @@ Each term of the budget, in volts, from those parameters. The table was generate
 
 The supply rows move the clock swing with vdd and keep the corner's stray ratios and drops. The drops carry the temperature: from -20 C to 85 C they fall from 2.48 V to 1.46 V in all, the largest term after the supply. The stray ratios cost 0.54 V to 0.73 V, and the load current 0.17 V to 0.21 V. The budget's ripple term is Io T/CL, 5 mV. The transistor runs show 2.9 mV, because D4 conducts through part of each period and the output discharges unfed only through the rest. The slowest case that the ranges allow, ss at 3.0 V and -20 C, keeps 2.0 V above the 6.8 V limit.
 
+## The macro
+
+You place robustbiaspump as one macro of 239.68 um by 192.37 um (46,107 um2), built by `make macro`: its GDS (build/gds/robustbiaspump.gds) from layout/robustbiaspump.py, and its LEF abstract (build/lef/robustbiaspump.lef), written by Magic, in which every pin is on its own metal and all other metal is an obstruction. The LVS netlist is cells/robustbiaspump_macro.sp with the counter's routed gates (build/flow/counter.cdl, written by `make flow`). The macro is clean in the kit's KLayout deck and in Magic's full rules, matches that netlist (1,871 devices and 17 ports), and passes signoff's LEF check (`signoff run signoff/robustbiaspump_macro.toml`).
+
+![robustbiaspump macro layout](robustbiaspump_layout.png)
+
+The logic pins are on the west edge, out on the east edge, and the supplies are straps along the south edge that reach both the west and the east edge. Positions are from the macro's lower left corner, and a pin's y is its centre.
+
+| Pin | Edge | Layer | Position (um) | Width (um) |
+|---|---|---|---|---|
+| clk | west | met3 | y 72.00 | 0.30 |
+| rst_n | west | met3 | y 67.92 | 0.30 |
+| en | west | met3 | y 63.84 | 0.30 |
+| len9 to len0 | west | met3 | y 59.76 down to 23.04, 4.08 apart | 0.30 |
+| out | east | met4 | y 132.50 | 1.00 |
+| vlogic | south, across the macro | met3 | y 1.00 to 3.50 | 2.50 |
+| vdd | south, across the macro | met3 | y 4.50 to 7.00 | 2.50 |
+| vss | south, across the macro | met3 | y 8.00 to 11.40 | 3.40 |
+
+The pins len9 to len0 carry the bits len[9] to len[0] of the model's len[9:0]. vss is the substrate: the counter's taps, the analog taps and the guard rings all sit on it, so the macro has one ground.
+
+### Integration rules
+
+- out reaches 12.0 V at ff (3.6 V, 85 C). Its pad and the pad's protection must stand 12.2 V.
+- The route from out to the sensor adds its capacitance to the 10 pF load. Every figure of this datasheet is for 10 pF in parallel with 10 nA, so keep the route's capacitance small against it, or count it in the load.
+- Drop en before you remove vlogic (Supply order). At power-up either supply may come first.
+- The LEF leaves met5 open over the macro except over the counter. Keep your routes off the MIM field, the upper half of the macro, whose stray capacitance the boost level depends on, and away from out.
+
 ## Layout
 
 pump_core is drawn by layout/pump_core.py (`make gds`) in 237.7 um by 98.9 um (23,499 um2), ls_up by layout/ls_up.py in 11.64 um by 7.41 um (86.2 um2), the discharge switch by layout/discharge.py in 21.20 um by 14.32 um (303.6 um2), and the vlogic presence latch by layout/presence.py in 13.89 um by 7.41 um (102.9 um2). Each is clean in the kit's KLayout DRC deck and in Magic's full rules, and matches its schematic in netgen LVS (`signoff run` of signoff/pump_core.toml, ls_up.toml, discharge.toml and presence.toml). The counter is not drawn with the analog blocks: it goes through the stock OpenROAD flow on sky130_fd_sc_hd on its own (`make flow`).

@@ -256,3 +256,19 @@ schematic = ["build/flow/counter.cdl"]
 ## The routed counter's ports
 
 In the same scratch run, LVS of the routed block against its powered netlist failed on its ports as drawn, with 832 nets in the layout against 816 in the schematic ("port clk lacks 2 nfet_01v8 gate, 2 pfet_01v8_hvt gate", and so on for every signal port). The 16 extra nets are the 16 signal pins. The flow draws a pin as a met3 box on the pin purpose (70/16) with its label (70/5), and signoff extracts drawing metal only, so each label names a net of its own, apart from the routed wire that reaches the pin. A copy of the GDS with a met3 drawing box (70/20) over each signal pin's box, the 0.8 um by 0.3 um box that counter.def gives, made by a scratch klayout.db script, passed drc and matched in lvs (`signoff run /tmp/routed/counter_drawn.toml --only drc,lvs`, the configuration above with that layout). The macro's layout script must therefore draw each top-level wire on met3's drawing purpose over the whole of the pin's box, which it reads from build/flow/counter.def. VDD and VSS need nothing more: their labels sit on the met5 straps, which are drawing metal.
+
+## The macro's floorplan and wiring
+
+layout/robustbiaspump.py places the blocks' GDS and draws every top-level wire itself. The counter's routed block sits 5 um from the west edge, above the three supply straps, so its west pins reach the logic pins in 5 um of met3. The three shifters and the presence latch stand in one row to the right of it, under pump_core's control pads, and the row is placed so that the hold shifter's output lies exactly under the hold pad. The clock and discharge shifters' outputs each make one jog in met3 to their pads. pump_core sits 10 um above the counter, and the discharge switch beside the latch. Inside the row every connection is a met2 column, drawn at a fixed offset in each cell, and the wires between the cells and the counter run in met3 above the row, so no two nets share a layer where they cross. vdd, vss and vlogic are met3 straps along the south edge. The counter's met4 supply stripes are extended down onto them, pump_core's vss pad is reached by a met3 riser and its vdd pad by a met4 one, and out leaves pump_core's out pad on met4 below the MIM field, takes the discharge switch's riser on the way, and ends at the east edge.
+
+The script stops before it draws anything if the routed counter's pins are not as flow/pins.txt plans them (the same check as the flow's own), or if a pin is on another metal. Every cut that lands on a block's metal is checked against that block's own merged metal, so a port that moves in its block stops the script with the port's name rather than leaving an open for LVS to find (tests/test_macro_layout.py).
+
+The first macro had the shifters 1.0 um apart. Magic's full rules found six nwell.8 errors ("Spacing of HV nwell to HV nwell < 2.0um"): each shifter's vdd well ends 0.35 um inside its right edge and the next one's vlogic well starts 0.35 um inside its left edge, 1.7 um apart, and thick-oxide wells of different nets need 2.0 um. The cells are now 1.5 um apart. The KLayout deck had passed the 1.0 um row.
+
+## The routed counter's flip-flops on the wrong edge
+
+The first run of the macro's deck on the whole extraction (ff) engaged the bypass 2.5 and 3.0 periods early. The routed counter's negative-edge flip-flops (sky130_fd_sc_hd__dfrtn_1) took their new value at the rising edge of clk: sync_en rose at 2.5 us, the clock's first rising edge, and at the falling edge of 10 us sync_rst_n and hold_reg both rose, so hold came two falling edges early. Inside sync_en's flip-flop the slave's transmission gate, which the rising edge should open only after the master has closed, still passed the master's new value. With ngspice's default reltol of 1e-3 and the deck's 100 ns step limit, the solver stepped over the cell's internal clock inverters and both latches were open within one step. The first 12 us of the same run, by hand with ngspice: with `trtol=1` sync_en still rose on the rising edge; with `reltol=1e-4` every flip-flop changed on the falling edge, as in the RTL and in d_cosim, at 1062 time points against 562. benches/macro.sp now sets `reltol=1e-4`. In the models configuration, where the counter is d_cosim, the tighter tolerance moved the deck's figures at tt by at most 0.7 mV on out, 0.4 % on the currents in hold and 1.1 % on the current with vlogic absent (0.404 nA to 0.400 nA) (`signoff sim signoff/robustbiaspump.toml macro --corner tt_27C_3v3`, against the same run before the change).
+
+## Deep n-well junctions on the whole extraction
+
+cells/robustbiaspump.sp attaches the simulation-only junctions of cells/dnw_junctions.sp to pump_core's inner nets and to the discharge switch's island. In the macro's configuration signoff replaces that top level with the flat extraction of the whole macro, so the macro's deck runs without them. The extraction keeps each deep n-well's area capacitance to the substrate, about 4 fF for a 6 um square island, and loses the junction's leakage and the rest of its capacitance, beside stage capacitors of picofarads. The deck's figures on the whole extraction therefore differ from the models configuration's twins by that much as well as by the counter's transistors.
