@@ -40,8 +40,11 @@ ELEN2 len2 0 vlogic 0 {floor(len/4)-2*floor(len/8)}
 ELEN1 len1 0 vlogic 0 {floor(len/2)-2*floor(len/4)}
 ELEN0 len0 0 vlogic 0 {floor(len/1)-2*floor(len/2)}
 
-* The top level scales the counter's outputs by the vlogic node, so that with vlogic at 0 V
-* they are at 0 V, as unpowered cells give, and the shifters see no input at all.
+* In the models configuration the top level scales the counter's outputs by the vlogic node, so
+* that with vlogic at 0 V they are at 0 V, as unpowered cells give, and the shifters see no input
+* at all. In the macro's configuration signoff puts the whole macro's extraction in its place,
+* with the counter's cells on vlogic, and the deep n-well junctions that the models top attaches
+* to pump_core's inner nets are left out of that run.
 xdut clk rst_n en len9 len8 len7 len6 len5 len4 len3 len2 len1 len0 out vdd vlogic 0 robustbiaspump
 
 * sensor load

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. The table keeps each finding, what was changed, and the test or run that now covers it. The first eight findings were quoted on the schematic with estimated wire loads. Since pump_core was drawn, the pump bench runs on its extraction (``signoff run signoff/robustbiaspump.toml``, or ``signoff sim`` of one bench where a corner is named), and each row says which it quotes. The findings from R9 come from the review of the first cut and of the plan for the layout. R22 to R28 come from the review of the plan for the macro, two of them from trial runs of the routed counter, and the rows say which later issue covers each part that is not built yet.
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. The table keeps each finding, what was changed, and the test or run that now covers it. The first eight findings were quoted on the schematic with estimated wire loads. Since pump_core was drawn, the pump bench runs on its extraction (``signoff run signoff/robustbiaspump.toml``, or ``signoff sim`` of one bench where a corner is named), and each row says which it quotes. The findings from R9 come from the review of the first cut and of the plan for the layout. R22 to R28 come from the review of the plan for the macro, two of them from trial runs of the routed counter.
 
 .. list-table::
    :header-rows: 1
@@ -125,35 +125,35 @@ The plan was reviewed before any design work by readers who had no part in it. T
    * - R22
      - The flow placed the counter's pins where its pin placer liked, on three edges and out of bit order, every pin PLACED and not FIXED. Top-level wires drawn at fixed coordinates would open or land on the wrong bit the next time the RTL, the constraints or the flow change.
      - serious
-     - flow/pins.txt lists each edge's pins in order, and flow/pins.tcl places them fixed on met3 before placement: clk, rst_n, en and len[9] to len[0] from north to south on the west edge, which faces the macro's logic pins, and pump_clk, hold and discharge on the east edge, which faces the shifters. After the flow, flow/def_pins.py reads the routed DEF and the flow stops on a pin that is not FIXED, lies off its edge, is out of order or is not listed. The macro's layout script is to read the pin boxes from the same DEF and stop on a pin off its edge.
-     - ``make flow`` in ``.ci/run`` on commit 76c6241 printed "pins fixed on their edges: 18", every pin FIXED on its planned edge (README, "The counter's routed block"). tests/test_def_pins.py checks the reader on the routed DEF's pins, with a pin moved off its edge, an output on the wrong edge, a pin left PLACED, two bits swapped in both orders, two outputs swapped, and a garbled DEF or plan. The layout script's stop and the macro's LVS are the work of the issue "The macro drawn".
+     - flow/pins.txt lists each edge's pins in order, and flow/pins.tcl places them fixed on met3 before placement: clk, rst_n, en and len[9] to len[0] from north to south on the west edge, which faces the macro's logic pins, and pump_clk, hold and discharge on the east edge, which faces the shifters. After the flow, flow/def_pins.py reads the routed DEF and the flow stops on a pin that is not FIXED, lies off its edge, is out of order or is not listed. The macro's layout script reads the pin boxes from the same DEF and stops on a pin off its edge.
+     - ``make flow`` in ``.ci/run`` on commit 76c6241 printed "pins fixed on their edges: 18", every pin FIXED on its planned edge (README, "The counter's routed block"). tests/test_def_pins.py checks the reader on the routed DEF's pins, with a pin moved off its edge, an output on the wrong edge, a pin left PLACED, two bits swapped in both orders, two outputs swapped, and a garbled DEF or plan. layout/robustbiaspump.py runs the same check on build/flow/counter.def before it draws, stops on a pin off its plan or off met3, and checks every cut onto a block's metal against that metal; tests/test_macro_layout.py moves clk off its edge, hold to the west edge, len[0] to PLACED and en to met2, and moves a block's port from under its column. The macro's LVS matches 1,871 devices and 17 ports (``signoff run signoff/robustbiaspump_macro.toml --only drc,lvs,lef`` on commit 1504e5b).
    * - R23
      - The macro adds the flow, a fifth configuration and transients whose counter has 1,726 transistors against about 120 analog devices. At about 15 times the devices a period, a 130-period run would cost about 8 minutes a corner, and CI would pass 30 minutes.
      - serious
-     - benches/macro.sp is short: 40 periods of boost, discharge and restart, and a second run of 16 periods after a 200 us wait for vlogic, in which the chain does not switch. The flow is to run once, and the macro's configuration beside the models configuration.
-     - benches/macro.sp runs in the models configuration (``signoff sim signoff/robustbiaspump.toml macro --corner CORNER``, about 30 s a corner on commit e4189cf with the counter in d_cosim). CI's wall time is in the closing note of each issue. The run on the whole extraction and the configurations side by side in CI are the work of the issue "The macro drawn".
+     - benches/macro.sp is short: 40 periods of boost, discharge and restart, and a second run of 16 periods after a 200 us wait for vlogic, in which the chain does not switch. The flow runs once, and the macro's configuration runs beside the models configuration.
+     - The macro's configuration runs the deck on the whole extraction, 1,757 counter transistors beside 105 analog transistors and 7 MIM capacitors, in 22 to 24 minutes a corner on one core each (``signoff sim signoff/robustbiaspump_macro.toml macro`` on commit 1504e5b, three corners side by side); reltol 1e-4, which the routed flip-flops need, costs about 1.5 times the time points. ``make flow`` runs once in the build, and ``.ci/run`` starts the macro's configuration in the background as soon as ``make macro`` has built its views, beside the others. CI's wall time is in the closing note of the issue "The macro drawn".
    * - R24
      - vdd up and vlogic absent. Runs of the power-down deck with vlogic at 0 and the counter's outputs at 0 V showed each shifter's q at vdd and qb floating at 1.3 to 1.5 V at tt and ss, the supply drawing 31 uA at ss and 56 to 104 uA at tt, phi2 at vdd and out at 1.0 V (ss) and 1.55 to 1.65 V (tt) through R18's string, for as long as vlogic is absent; at ff qb leaked to 0 within 50 us, after 100 uA and 1.9 V on out.
      - serious (measured)
      - A vlogic presence latch in the vdd domain (cells/presence.sp, drawn by layout/presence.py), set by the vdd ramp and cleared by an NMOS whose gate is vlogic. While it is set, one minimum NMOS in each ls_up pulls qb low, the shifters' own resting state, which gives pd high and so power-down. Neither state leaves a static path. The counter's bridges in the top level give 0 V while the vlogic node is at 0 V, as unpowered cells do. The datasheet says to drop en before removing vlogic.
-     - Rows vlogic_absent_out and vlogic_absent_current of benches/macro.sp's second run in the models configuration at every corner (vdd up at 0, vlogic at 0 V for 200 us): at most 4.0 mV on out and 3.4 nA from vdd at ff (``.ci/run`` on commit d27b97c). Rows startup_absent, startup_present and clear_threshold of signoff/presence.toml on the latch's extraction, with the three shifters, over a 1 us and a 500 us vdd ramp with vlogic absent, before, with and 200 us after vdd. The same run on the whole extraction is the work of the issue "The macro drawn".
+     - Rows macro_absent_out and macro_absent_current on the whole extraction (3.6 mV and 3.3 nA at most) and vlogic_absent_out and vlogic_absent_current in the models configuration (4.0 mV and 3.4 nA at most), each at every corner with vdd up at 0 and vlogic at 0 V for 200 us (``signoff sim`` of both configurations' macro bench on commit 1504e5b, README, "The macro beside the models configuration"). Rows startup_absent, startup_present and clear_threshold of signoff/presence.toml on the latch's extraction, with the three shifters, over a 1 us and a 500 us vdd ramp with vlogic absent, before, with and 200 us after vdd.
    * - R25
      - The macro puts the counter's 1.8 V cells in the IP. At ff, vlogic = 1.95 V is exactly their rating, and the stress row runs only where the counter is d_cosim, so no run judges those devices.
      - serious
-     - The macro's configuration is to judge the stress of every device of the whole extraction at ff, a miss standing in signoff/pending with its figure.
-     - Not covered yet: row macro_stress of the issue "The macro drawn". No 1.8 V device is in the IP's analog part, which row stress judges today (R3).
+     - The macro's configuration judges the stress of every device of the whole extraction at ff, a miss standing in signoff/pending with its figure.
+     - Row macro_stress of signoff/robustbiaspump_macro.toml at ff scans every device of the whole extraction, the counter's 1,757 transistors included: 1.146, pending. Floating stack nodes inside the kit's clock-gate and flip-flop cells swing past the rails at their own input edges (2.234 V drain to source in sky130_fd_sc_hd__dlclkp_1), and the kit's own netlist of the counter's gates does the same (1.18), so nothing in the design is changed; signoff/pending holds the figure, the node and the analysis. The analog devices stay within 0.749 of their ratings on the whole extraction at ff.
    * - R26
      - The plan compared the macro run with the models configuration's figures at the same instants, but no such run existed: the pump bench boosts with len = 500 and its hold run starts in hold, so every side-by-side figure would differ by volts by construction.
      - serious
      - benches/macro.sp is the one deck for both configurations: the output at six fixed instants, the three engagements, the discharge time, the supply currents in hold and in power-down, and out and the supply current while vlogic is absent, each printed by measure/macro_post.py. It takes the top level's pins only, so the macro's extraction can stand in for the top level unchanged.
-     - Row macro_engagement of the models configuration at every corner (-0.500 periods at ss, tt and ff, ``.ci/run`` on commit d27b97c). The twin figures on the whole extraction, side by side in the README, are the work of the issue "The macro drawn".
+     - benches/macro.sp runs unchanged in both configurations, and the README sets every figure beside its twin (``signoff sim`` of both on commit 1504e5b): after the restart out agrees within 18 mV at every corner, the engagement within 0.002 periods, and at power-up out agrees within 16 mV at tt; at ss and ff the extraction's enable flip-flops power up high and the pump starts one or two periods earlier (design notes, "The enable flip-flops at power-up"). Row macro_engagement is met on the macro at every corner (-0.499 periods).
    * - R27
      - Magic's full rules find 30 licon.8a errors inside the 15 clkdlybuf4s15_1 cells that the flow's hold repair inserted; the kit's KLayout deck passes them. The macro's DRC would fail inside a kit cell.
      - serious (trial)
      - Magic's full rules, run on each of the 437 cells alone in the platform's copy of the library that the flow streams, find licon.8a inside four: clkdlybuf4s15_1, clkdlybuf4s18_1, buf_16 and a2111oi_0. The kit's own GDS has these four mended. flow/config.mk keeps all four out (DONT_USE_CELLS), and hold repair uses clkdlybuf4s25_1.
-     - A scratch ``signoff run`` of the routed block alone (kind analog, not committed, command in the design notes) on commit 76c6241: drc passed with zero errors in the kit's KLayout deck and in Magic's full rules, where the earlier block failed with the 30 licon.8a errors. The flow's slack and violation rows stay met in ``.ci/run`` on commit 76c6241 (README). The macro's DRC is the work of the issue "The macro drawn".
+     - The macro's drc, with the routed counter placed: zero errors in the kit's KLayout deck and in Magic's full rules (``signoff run signoff/robustbiaspump_macro.toml --only drc,lvs,lef`` on commit 1504e5b). The scratch ``signoff run`` of the routed block alone on commit 76c6241 had passed with zero errors, where the earlier block failed with the 30 licon.8a errors.
    * - R28
      - In the flow's GDS a pin is a shape of the pin purpose only, with no drawing metal under its label, so the routed block alone failed LVS on every signal port, and a top-level wire that touches only the pin's shape stays open.
      - serious (trial)
-     - The macro's layout script is to draw each top-level wire on met3's drawing purpose (70/20) over the whole of the pin's box, which it reads from build/flow/counter.def.
-     - The scratch run of the routed block on commit 76c6241 failed LVS on every signal port as drawn (832 nets against 816). A copy with a met3 drawing box over each of the 16 signal pins passed drc and matched in lvs (design notes, "The routed counter's ports"). The macro's LVS in the issue "The macro drawn" is to cover it.
+     - The macro's layout script draws each top-level wire on met3's drawing purpose (70/20) over the whole of the pin's box, which it reads from build/flow/counter.def.
+     - layout/robustbiaspump.py draws met3 drawing over each of the 16 signal pins' DEF boxes and runs the top-level wires from there, and the macro's LVS matches 1,871 devices and 17 ports on commit 1504e5b. The scratch run of the routed block alone had failed LVS on every signal port as drawn (832 nets against 816), and matched with the same boxes drawn (design notes, "The routed counter's ports").

@@ -119,6 +119,16 @@ class Block:
     def place(self, top):
         top.insert(kdb.DCellInstArray(self.cell.cell_index(), kdb.DTrans(kdb.DVector(self.x, self.y))))
 
+    def mim_field(self):
+        """The block's MIM capacitor layer, in macro coordinates"""
+        source = kdb.Layout()
+        source.read(BLOCK_GDS[self.name])
+        index = source.find_layer(*LAYERS["capm"])
+        region = kdb.Region() if index is None else kdb.Region(source.top_cell().begin_shapes_rec(index))
+        if region.is_empty():
+            raise MacroError(f"{self.name}: no MIM capacitor layer to keep wires off")
+        return region.merged().moved(kdb.Vector(round(self.x * 1000), round(self.y * 1000)))
+
     def port(self, name):
         if name not in self.ports:
             raise MacroError(f"{self.name}: no port {name} labelled in {BLOCK_GDS[self.name]}")
@@ -397,6 +407,13 @@ def draw_macro(layout):
     landing(top, "met3", switch_x, switch_y)
     cut(top, "via3", switch_x, switch_y)
     vertical(top, "met4", switch_x, snap(switch_y - 0.5), snap(out_y + OUT_WIDTH / 2), OUT_WIDTH)
+
+    # keep every top-level wire off the MIM field, whose stray ratios the model measures
+    field = core.mim_field()
+    for metal in METALS:
+        index = layout.find_layer(*LAYERS[metal])
+        if index is not None and not (kdb.Region(top.shapes(index)) & field).is_empty():
+            raise MacroError(f"a top-level {metal} wire crosses pump_core's MIM field")
 
     box(top, "boundary", 0, 0, width, height)
     return top

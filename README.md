@@ -2,7 +2,62 @@
 
 robustbiaspump is a microwatt Dickson charge pump on SKY130 that biases a capacitive MEMS sensor. It pumps the 3.3 V rail to a boost level of at least 6.8 V for a programmable number of clock periods, then drops to a hold level of about three quarters of that by shorting the first of its four stages. The chain's input is ground, so one NMOS at the first pump node (the stage bypass) clamps that node without shorting a supply, and stage 1's clock is stopped at the same time. A SystemVerilog counter sets the boost interval and runs inside the transistor-level ngspice run through d_cosim and Verilator. A presence latch in the 3.3 V domain holds the IP in power-down while the 1.8 V logic supply vlogic is absent, so either supply may come up first.
 
-Every analog block is hand-written SPICE on the kit's 5 V/10.5 V devices and MIM capacitors, with the reason for each size beside the device. The IP holds no 1.8 V device. pump_core, the level shifter ls_up, the discharge switch and the vlogic presence latch are drawn by klayout.db scripts (layout/pump_core.py, layout/ls_up.py, layout/discharge.py, layout/presence.py), so every transistor row of the specification runs on extracted netlists with no schematic left in the analog path.
+## The macro
+
+You place robustbiaspump as one macro of 239.68 um by 192.37 um (46,107 um2). `make macro` draws its GDS with layout/robustbiaspump.py, which places the drawn blocks and the counter's routed block and draws every top-level wire, and has Magic write its LEF. Its LVS netlist, cells/robustbiaspump_macro.sp, has the counter as the routed block's gates and shares the analog part of the top level (cells/robustbiaspump_analog.sp) with the models configuration's top. signoff/robustbiaspump_macro.toml judges the macro alone at the three corners: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 1,871 devices and 17 ports, and the LEF check (`signoff run signoff/robustbiaspump_macro.toml --only drc,lvs,lef` on commit 1504e5b). The datasheet gives the pin table and the integration rules.
+
+```
+ y (um)
+ 192 +--------------------------------------------------------------------------+
+     | pump_core: MIM field, C1 to C4                                           |
+     |            deep n-well diode row and bypass switch        out (met4) ----+--> out
+  92 |            clock and bypass logic, pads ck hold pd vdd vss               |
+     +--------------------------------------------------------------------------+
+                                           ck, hold, pd (met3) up to the pads
+  82 +--------------+                             ^     ^     ^
+     |   counter,   |  pump_clk, hold, discharge  |     |     |
+ clk, rst_n, en --> routed     |---------------> ls_up ls_up ls_up  presence  discharge
+ len9 ... len0 ---> block,     |     (met3)
+     |   70 x 70 um |
+  12 +--------------+
+   0 vlogic, vdd and vss: met3 straps along the south edge, from the west edge to the east edge
+     0                                                                     239.68 um
+```
+
+![robustbiaspump macro layout](doc/robustbiaspump_layout.png)
+
+The counter sits at the logic pins' edge, and the three level shifters and the presence latch stand in a row under pump_core's control pads, so the 1.8 V wires run only from the counter's east pins to the shifters. out leaves pump_core on met4 below the MIM field and runs alone to the east edge, where the discharge switch joins it. No top-level wire crosses the MIM field. Every n-well off its deep n-well's net keeps at least 4.5 um from every deep n-well, and the counter's wells keep 10 um from pump_core. The counter's taps, the analog taps and the guard rings all sit on vss, the substrate.
+
+### The macro beside the models configuration
+
+benches/macro.sp runs unchanged in both configurations: on the whole extraction of the macro, with the counter as its 1,757 transistors (signoff/robustbiaspump_macro.toml), and on the extracted blocks with the counter in d_cosim (signoff/robustbiaspump.toml). The macro's figures come from `signoff sim signoff/robustbiaspump_macro.toml macro --corner CORNER` on commit 1504e5b (extracted, the whole macro), and their twins from `signoff sim signoff/robustbiaspump.toml macro --corner CORNER` on the same commit (extracted blocks, the counter in d_cosim).
+
+| Figure | Limit | tt macro | tt models | ss macro | ss models | ff macro | ff models |
+|---|---|---|---|---|---|---|---|
+| out at 5, 10 and 14 periods (V) | | 1.702, 2.815, 3.426 | 1.696, 2.799, 3.412 | 1.605, 2.492, 3.030 | 1.116, 2.178, 2.771 | 2.661, 3.695, 4.289 | 2.387, 3.508, 4.133 |
+| out at 20, 30 and 40 periods (V) | | -0.001, 1.701, 3.561 | -0.001, 1.696, 3.546 | -0.001, 1.128, 2.912 | -0.001, 1.121, 2.902 | -0.001, 2.392, 4.289 | -0.001, 2.387, 4.271 |
+| en falling to out below 0.1 V | | 7.08 us | 7.07 us | 7.38 us | 6.96 us | 7.73 us | 7.57 us |
+| Current from vdd in hold, periods 8 to 14 | | 1417 nA | 1432 nA | 1251 nA | 1337 nA | 1481 nA | 1538 nA |
+| Current from vlogic in hold | | 210 nA | 2.47 nA | 207 nA | 2.21 nA | 319 nA | 2.97 nA |
+| Current from vdd with en low, clock running | | 0.188 nA | 0.195 nA | 0.114 nA | 0.120 nA | 3.92 nA | 3.94 nA |
+| Current from vlogic with en low, clock running | | 200 nA | 0.010 nA | 198 nA | 0.005 nA | 309 nA | 0.269 nA |
+| Highest out, vlogic at 0 V for 200 us (rows macro_absent_out, vlogic_absent_out) | at most 100 mV | 3.21 mV | 3.59 mV | 2.84 mV | 3.19 mV | 3.62 mV | 4.04 mV |
+| Current from vdd, last 20 periods before vlogic (rows macro_absent_current, vlogic_absent_current) | at most 10 nA | 0.110 nA | 0.400 nA | 0.702 nA | 0.184 nA | 3.27 nA | 3.37 nA |
+| Highest out after the late vlogic (V) | | 3.427 | 3.413 | 2.780 | 2.772 | 4.152 | 4.135 |
+| Bypass engagement, farthest of three, less len (row macro_engagement on the macro) | -1 to +1 periods | -0.4991 | -0.5005 | -0.4989 | -0.5002 | -0.4993 | -0.5006 |
+| Worst device voltage over its rating, both runs (row macro_stress at ff on the macro) | at most 1.0 at ff | 1.126 | 0.676 | 1.056 | 0.614 | 1.146, pending | 0.736 |
+
+After the restart the output agrees within 18 mV at every corner. At power-up it agrees within 16 mV at tt, but the macro boosts earlier at ss and ff, by 0.49 V at 5 periods at ss. The deck holds en high from the start, and the counter's two enable flip-flops are reset only by en low, so at power-up each takes whatever state its latches settle to. On the extraction both settle high at ss and the first at ff, and the gated clock starts at 2.5 us and 7.5 us where d_cosim, whose flip-flops start at 0, starts it at 12.5 us. The boost interval counts from rst_n and is not moved: the engagement agrees within 0.002 periods at every corner (design notes, "The enable flip-flops at power-up").
+
+The counter draws about 200 to 320 nA from vlogic with the clock running, in hold and with en low alike, where the models configuration's bridges draw nothing and only the shifters' inputs load vlogic. The vdd currents in hold and with en low agree within 7 %, and the discharge time within 0.42 us. With vlogic absent, the presence latch holds out within 3.7 mV of 0 V and the supply within 3.3 nA on the whole extraction too.
+
+The macro's stress row is not met and stands in signoff/pending. With vlogic at 1.95 V, floating stack nodes inside the kit's clock-gate and flip-flop cells are pushed past the rails by the cells' own input edges: at ff the worst is 2.234 V from drain to source in the clock gate (sky130_fd_sc_hd__dlclkp_1, one node at -0.28 V and the other at 2.06 V, for up to 1.1 us after a clock edge), 1.146 of the 1.8 V devices' 1.95 V. The kit's own netlist of the counter's gates, simulated alone at ff, takes the same nodes to -0.36 V and 2.33 V (1.18), so the excess comes from the cells and not from the layout. The analog devices on the whole extraction stay within 0.749 of their ratings at ff (the 5 V PMOS gate on phi1), and nothing in the design is changed to pass the row.
+
+On the whole extraction benches/macro.sp runs without the deep n-well junctions of cells/dnw_junctions.sp, which the models configuration's top attaches to pump_core's inner nets: the extraction keeps each well's area capacitance and loses the junctions' leakage. The deck sets reltol to 1e-4, since at ngspice's default the routed flip-flops changed on the wrong clock edge (design notes). Each corner of the macro's deck takes 22 to 24 minutes on one core.
+
+## The design
+
+Every analog block is hand-written SPICE on the kit's 5 V/10.5 V devices and MIM capacitors, with the reason for each size beside the device. The analog part holds no 1.8 V device; the counter's standard cells on vlogic are the only ones. pump_core, the level shifter ls_up, the discharge switch and the vlogic presence latch are drawn by klayout.db scripts (layout/pump_core.py, layout/ls_up.py, layout/discharge.py, layout/presence.py), so every transistor row of the specification runs on extracted netlists with no schematic left in the analog path.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the electrical characteristics over the corners, the boost and hold timing, and the error budget of the boost level.
 
@@ -99,19 +154,7 @@ The figures of the four drawn blocks come from the same run of `.ci/run` on comm
 
 ### The macro's deck
 
-benches/macro.sp is the short deck that the macro will run on its whole extraction, stimulus and instants unchanged. Its first run powers up with len = 3 (both supplies ramp in 1 us, rst_n is released 0.75 T into the first period), lets the bypass engage, drops en 0.25 T into the high half of period 14, raises it 0.25 T after the falling edge that ends period 24, and ends after 40 periods. Its second run ramps vdd while vlogic and every logic pin stay at 0 V for 200 us, then raises vlogic with en low, and en 16.25 us later. Here it runs in the models configuration, on the extracted pump_core, ls_up, discharge and presence latch with the counter in d_cosim. The counter's bridges give 0 V while the vlogic node is at 0 V, as unpowered cells do. The figures come from the macro deck in the run of `.ci/run` on commit d27b97c (extracted); `signoff sim signoff/robustbiaspump.toml macro --corner CORNER` runs one corner.
-
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| out at 5, 10 and 14 periods (boost, then hold from period 5) | | 1.697, 2.800, 3.412 V | 1.116, 2.179, 2.772 V | 2.388, 3.508, 4.134 V |
-| out at 20, 30 and 40 periods (power-down, then the restart) | | -0.001, 1.697, 3.546 V | -0.001, 1.122, 2.903 V | -0.001, 2.388, 4.272 V |
-| en falling to out below 0.1 V (discharge_us) | | 7.07 us | 6.96 us | 7.57 us |
-| Current from vdd and from vlogic in hold, periods 8 to 14 | | 1426 nA, 2.48 nA | 1331 nA, 2.20 nA | 1532 nA, 2.98 nA |
-| Current from vdd and from vlogic, en low, the 5 periods that end one period before en rises | | 0.195 nA, 0.010 nA | 0.120 nA, 0.005 nA | 3.94 nA, 0.269 nA |
-| Highest out while vlogic is absent (own row vlogic_absent_out) | at most 100 mV | 3.59 mV | 3.19 mV | 4.04 mV |
-| Mean current from vdd over the last 20 periods before vlogic arrives (own row vlogic_absent_current) | at most 10 nA | 0.404 nA | 0.184 nA | 3.43 nA |
-| Highest out from en's rise after the late vlogic to the run's end, 13 periods later (absent_boost_v) | | 3.414 V | 2.773 V | 4.135 V |
-| Bypass engagement, farthest of power-up, restart and late vlogic, from the gated clock's first rise, less len (own row macro_engagement) | -1 to +1 periods | -0.5005 | -0.5002 | -0.5006 |
+benches/macro.sp is the short deck that runs in both configurations (The macro, above). Its first run powers up with len = 3 (both supplies ramp in 1 us, rst_n is released 0.75 T into the first period), lets the bypass engage, drops en 0.25 T into the high half of period 14, raises it 0.25 T after the falling edge that ends period 24, and ends after 40 periods. Its second run ramps vdd while vlogic and every logic pin stay at 0 V for 200 us, then raises vlogic with en low, and en 16.25 us later. In the models configuration it runs on the extracted pump_core, ls_up, discharge and presence latch with the counter in d_cosim, whose bridges give 0 V while the vlogic node is at 0 V, as unpowered cells do. Its rows there are vlogic_absent_out, vlogic_absent_current and macro_engagement, and their figures on commit 1504e5b, after the deck's reltol went to 1e-4, are the "models" columns of the table above. The run of `.ci/run` on commit d27b97c, before that change, gave the same figures within 1.2 mV on out and 1.7 % on the currents.
 
 Without the latch (the same run folders with the shifters' set input tied to vss, run by hand with ngspice), out reaches 1.48 V at tt, 1.64 V at ss and 1.74 V at ff while vlogic is absent, and vdd supplies 116.5 uA at tt and 59.9 uA at ss over the same 20 periods; at ff the floating latch nodes leak low and the current falls to 3.0 nA by then (design notes, "Shifters mid-rail with vlogic absent"). The current in hold is about three times the settled hold current because the chain and the load are still charging, 14 periods after a start from 0 V. The engagement reads -0.5 periods, as the power-down bench's restart does: both count from the gated clock's first rise.
 
@@ -236,7 +279,7 @@ The boost and hold timing, power-down and restart are the counter RTL's own, and
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the specification over corners and mismatch, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which also names every part of the specification that is not built yet.
 
-Besides signoff the project uses ngspice 45 with its d_cosim code model and `vlnggen` script, Verilator, Icarus Verilog 13 for the model and the counter's benches, g++, GNU make, Magic and netgen (through signoff), KLayout's Python module for the layout script (`$PYTHON_EXE`, or `LAYOUT_PYTHON=...`), and Python 3 with numpy, pytest and matplotlib. The counter is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys, OpenROAD and KLayout). The kit is sky130A under `$PDK_ROOT`.
+Besides signoff the project uses ngspice 45 with its d_cosim code model and `vlnggen` script, Verilator, Icarus Verilog 13 for the model and the counter's benches, g++, GNU make, Magic and netgen (through signoff, and Magic for the macro's LEF), KLayout's Python module for the layout script (`$PYTHON_EXE`, or `LAYOUT_PYTHON=...`), and Python 3 with numpy, pytest and matplotlib. The counter is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys, OpenROAD and KLayout). The kit is sky130A under `$PDK_ROOT`.
 
 ## Use
 

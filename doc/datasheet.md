@@ -239,6 +239,8 @@ The logic pins are on the west edge, out on the east edge, and the supplies are 
 
 The pins len9 to len0 carry the bits len[9] to len[0] of the model's len[9:0]. vss is the substrate: the counter's taps, the analog taps and the guard rings all sit on it, so the macro has one ground.
 
+With the clock running at 200 kHz the counter draws 210 nA from vlogic at tt, 207 nA at ss and 319 nA at ff in hold, and 200 nA, 198 nA and 309 nA with en low, since it keeps clocking its enable flip-flops (the macro's deck on the whole extraction, `signoff sim signoff/robustbiaspump_macro.toml macro` on commit 1504e5b). Stop the clock to save it. The other figures of this datasheet leave the counter's vlogic current out.
+
 ### Integration rules
 
 - out reaches 12.0 V at ff (3.6 V, 85 C). Its pad and the pad's protection must stand 12.2 V.
@@ -248,7 +250,7 @@ The pins len9 to len0 carry the bits len[9] to len[0] of the model's len[9:0]. v
 
 ## Layout
 
-pump_core is drawn by layout/pump_core.py (`make gds`) in 237.7 um by 98.9 um (23,499 um2), ls_up by layout/ls_up.py in 11.64 um by 7.41 um (86.2 um2), the discharge switch by layout/discharge.py in 21.20 um by 14.32 um (303.6 um2), and the vlogic presence latch by layout/presence.py in 13.89 um by 7.41 um (102.9 um2). Each is clean in the kit's KLayout DRC deck and in Magic's full rules, and matches its schematic in netgen LVS (`signoff run` of signoff/pump_core.toml, ls_up.toml, discharge.toml and presence.toml). The counter is not drawn with the analog blocks: it goes through the stock OpenROAD flow on sky130_fd_sc_hd on its own (`make flow`).
+pump_core is drawn by layout/pump_core.py (`make gds`) in 237.7 um by 98.9 um (23,499 um2), ls_up by layout/ls_up.py in 11.64 um by 7.41 um (86.2 um2), the discharge switch by layout/discharge.py in 21.20 um by 14.32 um (303.6 um2), and the vlogic presence latch by layout/presence.py in 13.89 um by 7.41 um (102.9 um2). Each is clean in the kit's KLayout DRC deck and in Magic's full rules, and matches its schematic in netgen LVS (`signoff run` of signoff/pump_core.toml, ls_up.toml, discharge.toml and presence.toml). The counter goes through the stock OpenROAD flow on sky130_fd_sc_hd on its own (`make flow`), and the macro places its routed block beside the drawn blocks (The macro, above).
 
 ![pump_core layout](pump_core_layout.png)
 
