@@ -267,7 +267,7 @@ The first macro had the shifters 1.0 um apart. Magic's full rules found six nwel
 
 ## The routed counter's flip-flops on the wrong edge
 
-The first run of the macro's deck on the whole extraction (ff) engaged the bypass 2.5 and 3.0 periods early. The routed counter's negative-edge flip-flops (sky130_fd_sc_hd__dfrtn_1) took their new value at the rising edge of clk: sync_en rose at 2.5 us, the clock's first rising edge, and at the falling edge of 10 us sync_rst_n and hold_reg both rose, so hold came two falling edges early. Inside sync_en's flip-flop the slave's transmission gate, which the rising edge should open only after the master has closed, still passed the master's new value. With ngspice's default reltol of 1e-3 and the deck's 100 ns step limit, the solver stepped over the cell's internal clock inverters and both latches were open within one step. The first 12 us of the same run, by hand with ngspice: with `trtol=1` sync_en still rose on the rising edge; with `reltol=1e-4` every flip-flop changed on the falling edge, as in the RTL and in d_cosim, at 1062 time points against 562. benches/macro.sp now sets `reltol=1e-4`. In the models configuration, where the counter is d_cosim, the tighter tolerance moved the deck's figures at tt by at most 0.7 mV on out, 0.4 % on the currents in hold and 1.1 % on the current with vlogic absent (0.404 nA to 0.400 nA) (`signoff sim signoff/robustbiaspump.toml macro --corner tt_27C_3v3`, against the same run before the change).
+The first run of the macro's deck on the whole extraction (ff) engaged the bypass 2.5 and 3.0 periods early. The routed counter's negative-edge flip-flops (sky130_fd_sc_hd__dfrtn_1) took their new value at the rising edge of clk: sync_en rose at 2.5 us, the clock's first rising edge, and at the falling edge of 10 us sync_rst_n and hold_reg both rose, so hold came two falling edges early. Inside sync_en's flip-flop the slave's transmission gate, which the rising edge should open only after the master has closed, still passed the master's new value. With ngspice's default reltol of 1e-3 and the deck's 100 ns step limit, the solver stepped over the cell's internal clock inverters and both latches were open within one step. The first 12 us of the same run, by hand with ngspice: with `trtol=1` sync_en still rose on the rising edge; with `reltol=1e-4` every flip-flop changed on the falling edge, as in the RTL and in d_cosim, at 1062 time points against 562. With the default reltol and `chgtol` at 1e-16, sync_en still changed on the rising edge, and at 1e-15 hold_reg rose at 10 us, two falling edges early. benches/macro.sp now sets `reltol=1e-4`. In the models configuration, where the counter is d_cosim, the tighter tolerance moved the deck's figures at tt by at most 0.7 mV on out, 0.4 % on the currents in hold and 1.1 % on the current with vlogic absent (0.404 nA to 0.400 nA) (`signoff sim signoff/robustbiaspump.toml macro --corner tt_27C_3v3`, against the same run before the change).
 
 ## Deep n-well junctions on the whole extraction
 
@@ -276,3 +276,7 @@ cells/robustbiaspump.sp attaches the simulation-only junctions of cells/dnw_junc
 ## The enable flip-flops at power-up
 
 On the whole extraction the macro's deck boosts earlier at power-up than with the counter in d_cosim: 0.49 V more on out at 5 periods at ss and 0.27 V at ff, while tt agrees within 16 mV and every corner agrees within 18 mV after the restart. The deck holds en high from the start. The counter's two enable flip-flops (en_stage and sync_en) are cleared only by en low, so at power-up each holds whatever its latches settle to as vlogic ramps, and d_cosim starts them at 0 (Verilator's `--x-initial 0`). On the extraction both settle high at ss, so the gated clock runs from the first clock edge at 2.5 us, and en_stage alone settles high at ff, so it starts at 7.5 us; at tt both settle low, and it starts at 12.5 us as in d_cosim (the sequence runs of `signoff sim signoff/robustbiaspump_macro.toml macro` at each corner). The boost interval counts from rst_n through sync_rst_n, which rst_n clears, so hold still rises on the len-th falling edge after rst_n rises, and the engagement agrees within 0.002 periods. What moves is only how many clock periods the pump runs before rst_n is released, at most two more when en is high at power-up. The datasheet's timing already lets the pump run while rst_n is low, and holding en low until vlogic is up clears both flip-flops.
+
+## A looser reltol for CI's time
+
+The first run of `.ci/run` with the macro's configuration (commit a1ec113) took 2430 s on eight cores, well over the 30 minutes that R23 aims at: the macro's three corners took 1552 s on three cores, and the models configuration, on the five others, 1515 s for its rows and 653 s for its planted faults, against 809 s and 379 s on all eight. To shorten the macro's corners the deck was run with reltol at 3e-4, which had kept every flip-flop on its falling edge over the first 12 us at ff, in 748 time points against 1062 at 1e-4 (`signoff sim signoff/robustbiaspump_macro.toml macro` at each corner, the deck changed in the working tree only). The whole runs took 17.4 to 18.4 minutes a corner, and the flip-flops took wrong edges again later in the runs: macro_engagement read -2 periods at tt and -1.5 at ff, and only ss stayed at -0.499. The deck keeps 1e-4, at which all three corners engage at -0.499 in two separate runs, and so has a factor of three of margin in reltol and no more. CI now runs the other configurations at a lower priority on every core, so that they take whatever the macro's corners leave and all eight cores once those end.
