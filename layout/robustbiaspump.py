@@ -81,7 +81,7 @@ def snap(value):
 # blocks
 
 class Block:
-    """A block's GDS placed in the macro, with its port labels and metal in macro coordinates"""
+    """A block's GDS placed in the macro, with its port labels, metal and MIM layer in macro coordinates"""
 
     def __init__(self, layout, name, x, y):
         path = BLOCK_GDS[name]
@@ -100,7 +100,7 @@ class Block:
         self.x, self.y = x, y
         self.ports = {}
         self.metal = {}
-        for metal in METALS + ["met5"]:
+        for metal in METALS + ["met5", "capm"]:
             number = {"met5": (72, 20)}.get(metal, LAYERS.get(metal))
             index = source.find_layer(*number)
             region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
@@ -121,13 +121,9 @@ class Block:
 
     def mim_field(self):
         """The block's MIM capacitor layer, in macro coordinates"""
-        source = kdb.Layout()
-        source.read(BLOCK_GDS[self.name])
-        index = source.find_layer(*LAYERS["capm"])
-        region = kdb.Region() if index is None else kdb.Region(source.top_cell().begin_shapes_rec(index))
-        if region.is_empty():
+        if self.metal["capm"].is_empty():
             raise MacroError(f"{self.name}: no MIM capacitor layer to keep wires off")
-        return region.merged().moved(kdb.Vector(round(self.x * 1000), round(self.y * 1000)))
+        return self.metal["capm"]
 
     def port(self, name):
         if name not in self.ports:
@@ -136,6 +132,11 @@ class Block:
 
     def at(self, x, y):
         return snap(self.x + x), snap(self.y + y)
+
+    def pin_box(self, pin):
+        """A DEF pin's box, in macro coordinates"""
+        x1, y1, x2, y2 = pin.box
+        return self.at(x1, y1) + self.at(x2, y2)
 
     @property
     def right(self):
@@ -307,8 +308,7 @@ def draw_macro(layout):
     # logic pins from the west edge onto the counter's west pins, drawn over each pin's box
     for name in LOGIC_PINS:
         pin = pins[f"len[{name[3:]}]" if name.startswith("len") else name]
-        x1, y1, x2, y2 = (snap(COUNTER_X + value) if index % 2 == 0 else snap(COUNTER_Y + value)
-                          for index, value in enumerate(pin.box))
+        x1, y1, x2, y2 = counter.pin_box(pin)
         box(top, "met3", 0, y1, x2, y2)
         label(top, "met3.label", name, 0.2, snap((y1 + y2) / 2))
 
@@ -343,8 +343,7 @@ def draw_macro(layout):
     turn_y = 0.0
     for net, pin_name in lines.items():
         pin = pins[pin_name]
-        x1, y1, x2, y2 = (snap(COUNTER_X + value) if index % 2 == 0 else snap(COUNTER_Y + value)
-                          for index, value in enumerate(pin.box))
+        x1, y1, x2, y2 = counter.pin_box(pin)
         box(top, "met3", x1, y1, x2, y2)
         y = snap((y1 + y2) / 2)
         if y < snap(row_top + PD_ABOVE + 1.0):

@@ -67,6 +67,11 @@ def switch_gate(raw):
     return raw.voltage(found[0])
 
 
+def pair_nets(record, terminals):
+    """The nets of a stress record's terminal pair, as 'first to second'."""
+    return " to ".join(terminals[record.device][end] for end in record.pair.split("-"))
+
+
 def engagement(raw, after, period, length, vdd):
     """Bypass engagement, in periods from the gated clock's first rise after `after`, less len."""
     error, restart, engage = restart_error(raw.time, raw.voltage(CLOCK_NODE), switch_gate(raw),
@@ -179,8 +184,7 @@ def main():
     terminals = {device.name: device.terminals for device in devices}
     worst = worst_stresses(records)
     for record in worst[:SHOWN_STRESSES]:
-        nets = [terminals[record.device][end] for end in record.pair.split("-")]
-        print(f"stress {record.ratio:.3f} on {record.device} {record.pair} ({' to '.join(nets)}), "
+        print(f"stress {record.ratio:.3f} on {record.device} {record.pair} ({pair_nets(record, terminals)}), "
               f"{abs(record.volts):.3f} V of {record.rating} V in the {record.run} run at {record.time * 1e6:.2f} us")
     print(f"stress_ratio = {worst[0].ratio:.4f}")
     for line in rating_lines(models):
@@ -189,8 +193,7 @@ def main():
     # worst of each model, so that the analog devices show beside the counter's
     for model in models:
         record = next(record for record in worst if record.model == model)
-        nets = [terminals[record.device][end] for end in record.pair.split("-")]
-        print(f"worst {model}: {record.ratio:.3f} on {record.device} {record.pair} ({' to '.join(nets)}), "
+        print(f"worst {model}: {record.ratio:.3f} on {record.device} {record.pair} ({pair_nets(record, terminals)}), "
               f"{abs(record.volts):.3f} V in the {record.run} run at {record.time * 1e6:.2f} us")
 
 
