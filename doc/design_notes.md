@@ -273,6 +273,10 @@ The first run of the macro's deck on the whole extraction (ff) engaged the bypas
 
 cells/robustbiaspump.sp attaches the simulation-only junctions of cells/dnw_junctions.sp to pump_core's inner nets and to the discharge switch's island. In the macro's configuration signoff replaces that top level with the flat extraction of the whole macro, so the macro's deck runs without them. The extraction keeps each deep n-well's area capacitance to the substrate, about 4 fF for a 6 um square island, and loses the junction's leakage and the rest of its capacitance, beside stage capacitors of picofarads. The deck's figures on the whole extraction therefore differ from the models configuration's twins by that much as well as by the counter's transistors.
 
+## The stress scan on the whole extraction
+
+The project's netlist reader knew only the kit devices of the analog blocks, so on the whole extraction it stopped at the counter's cells: their latches use sky130_fd_pr__special_nfet_01v8, and the tie cells hold a short sky130_fd_pr__res_generic_po, neither a subcircuit of the netlist nor a device that it knew. The reader now gives special_nfet_ devices the FET terminals, and the stress table rates sky130_fd_pr__special_nfet_01v8 as the other 1.8 V FETs (1.95 V). The poly resistor has no voltage rating of its own and is listed with the ideal elements (tests/test_netlist.py, tests/test_stress.py).
+
 ## The enable flip-flops at power-up
 
 On the whole extraction the macro's deck boosts earlier at power-up than with the counter in d_cosim: 0.49 V more on out at 5 periods at ss and 0.27 V at ff, while tt agrees within 16 mV and every corner agrees within 18 mV after the restart. The deck holds en high from the start. The counter's two enable flip-flops (en_stage and sync_en) are cleared only by en low, so at power-up each holds whatever its latches settle to as vlogic ramps, and d_cosim starts them at 0 (Verilator's `--x-initial 0`). On the extraction both settle high at ss, so the gated clock runs from the first clock edge at 2.5 us, and en_stage alone settles high at ff, so it starts at 7.5 us; at tt both settle low, and it starts at 12.5 us as in d_cosim (the sequence runs of `signoff sim signoff/robustbiaspump_macro.toml macro` at each corner). The boost interval counts from rst_n through sync_rst_n, which rst_n clears, so hold still rises on the len-th falling edge after rst_n rises, and the engagement agrees within 0.002 periods. What moves is only how many clock periods the pump runs before rst_n is released, at most two more when en is high at power-up. The datasheet's timing already lets the pump run while rst_n is low, and holding en low until vlogic is up clears both flip-flops.
