@@ -131,7 +131,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The macro adds the flow, a fifth configuration and transients whose counter has 1,726 transistors against about 120 analog devices. At about 15 times the devices a period, a 130-period run would cost about 8 minutes a corner, and CI would pass 30 minutes.
      - serious
      - benches/macro.sp is short: 40 periods of boost, discharge and restart, and a second run of 16 periods after a 200 us wait for vlogic, in which the chain does not switch. The flow runs once, and the macro's configuration runs beside the models configuration.
-     - The macro's configuration runs the deck on the whole extraction, 1,757 counter transistors beside 105 analog transistors and 7 MIM capacitors, in 22 to 24 minutes a corner on one core each (``signoff sim signoff/robustbiaspump_macro.toml macro`` on commit 1504e5b, three corners side by side); reltol 1e-4, which the routed flip-flops need, costs about 1.5 times the time points. ``make flow`` runs once in the build, and ``.ci/run`` starts the macro's configuration in the background as soon as ``make macro`` has built its views, beside the others. The first run of ``.ci/run`` with the macro, on commit a1ec113, took 2430 s, over the 30-minute aim, and a looser reltol that would have shortened the macro's corners put its flip-flops on wrong edges again (design notes, "A looser reltol for CI's time"). CI now gives the other configurations every core at a lower priority, and its run on commit 34fd5b4 (a fresh clone, eight cores) took 1727 s, under the 30 minutes: the macro's configuration 1638 s for its rows, beside the models configuration's 1136 s for its rows and 322 s for its planted faults.
+     - The macro's configuration runs the deck on the whole extraction, 1,757 counter transistors beside 105 analog transistors and 7 MIM capacitors, in 22 to 24 minutes a corner on one core each (``signoff sim signoff/robustbiaspump_macro.toml macro`` on commit 1504e5b, three corners side by side); reltol 1e-4, which the routed flip-flops need, costs about 1.5 times the time points. ``make flow`` runs once in the build, and ``.ci/run`` starts the macro's configuration in the background as soon as ``make macro`` has built its views, beside the others. The first run of ``.ci/run`` with the macro, on commit a1ec113, took 2430 s, over the 30-minute aim, and a looser reltol that would have shortened the macro's corners put its flip-flops on wrong edges again (design notes, "A looser reltol for CI's time"). CI now gives the other configurations every core at a lower priority. Three runs of it on fresh clones with eight cores, on commits 34fd5b4, 1e20c9a and 90b9886, gave the same tables and took 1727 s, 1790 s and 1936 s: the 30-minute aim was met in two and missed by 2.3 minutes in the third, since the macro's rows alone took 1638 s, 1713 s and 1860 s.
    * - R24
      - vdd up and vlogic absent. Runs of the power-down deck with vlogic at 0 and the counter's outputs at 0 V showed each shifter's q at vdd and qb floating at 1.3 to 1.5 V at tt and ss, the supply drawing 31 uA at ss and 56 to 104 uA at tt, phi2 at vdd and out at 1.0 V (ss) and 1.55 to 1.65 V (tt) through R18's string, for as long as vlogic is absent; at ff qb leaked to 0 within 50 us, after 100 uA and 1.9 V on out.
      - serious (measured)

@@ -283,4 +283,4 @@ On the whole extraction the macro's deck boosts earlier at power-up than with th
 
 ## A looser reltol for CI's time
 
-The first run of `.ci/run` with the macro's configuration (commit a1ec113) took 2430 s on eight cores, well over the 30 minutes that R23 aims at: the macro's three corners took 1552 s on three cores, and the models configuration, on the five others, 1515 s for its rows and 653 s for its planted faults, against 809 s and 379 s on all eight. To shorten the macro's corners the deck was run with reltol at 3e-4, which had kept every flip-flop on its falling edge over the first 12 us at ff, in 748 time points against 1062 at 1e-4 (`signoff sim signoff/robustbiaspump_macro.toml macro` at each corner, the deck changed in the working tree only). The whole runs took 17.4 to 18.4 minutes a corner, and the flip-flops took wrong edges again later in the runs: macro_engagement read -2 periods at tt and -1.5 at ff, and only ss stayed at -0.499. The deck keeps 1e-4, at which all three corners engage at -0.499 in two separate runs, and so has a factor of three of margin in reltol and no more. CI now runs the other configurations at a lower priority on every core, so that they take whatever the macro's corners leave and all eight cores once those end. The next run of `.ci/run`, on commit 34fd5b4, took 1727 s (28.8 minutes): 1638 s for the macro's rows, and 1136 s for the models configuration's rows and 322 s for its planted faults beside them.
+The first run of `.ci/run` with the macro's configuration (commit a1ec113) took 2430 s on eight cores, well over the 30 minutes that R23 aims at: the macro's three corners took 1552 s on three cores, and the models configuration, on the five others, 1515 s for its rows and 653 s for its planted faults, against 809 s and 379 s on all eight. To shorten the macro's corners the deck was run with reltol at 3e-4, which had kept every flip-flop on its falling edge over the first 12 us at ff, in 748 time points against 1062 at 1e-4 (`signoff sim signoff/robustbiaspump_macro.toml macro` at each corner, the deck changed in the working tree only). The whole runs took 17.4 to 18.4 minutes a corner, and the flip-flops took wrong edges again later in the runs: macro_engagement read -2 periods at tt and -1.5 at ff, and only ss stayed at -0.499. The deck keeps 1e-4, at which all three corners engage at -0.499 in two separate runs, and so has a factor of three of margin in reltol and no more. CI now runs the other configurations at a lower priority on every core, so that they take whatever the macro's corners leave and all eight cores once those end. The next runs of `.ci/run`, on commits 34fd5b4, 1e20c9a and 90b9886, took 1727 s, 1790 s and 1936 s with the same tables: 1638 s, 1713 s and 1860 s for the macro's rows, and 1136 s to 1210 s for the models configuration's rows and 319 s to 329 s for its planted faults beside them. The macro's corners set CI's time, and it lies within a few minutes of the 30-minute aim, on either side.
