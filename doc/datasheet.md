@@ -26,7 +26,7 @@ The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS c
 | rst_n | in | vlogic | 0 V to vlogic | low: boost with the interval held at its start; rising: the interval starts |
 | en | in | vlogic | 0 V to vlogic | high: the pump runs; low: power-down, the pump clock stops and out is discharged to vss |
 | len[9:0] | in | vlogic | 0 V to vlogic, static | boost interval in periods; 0 holds at all times |
-| out | out | pump | 0 V to 12.2 V | bias output to the sensor, pulled to vss while en is low |
+| out | out | pump | 0 V to 12.2 V, with at least 10 nA of load | bias output to the sensor, pulled to vss while en is low |
 | vdd | supply | | 3.0 V to 3.6 V | pump supply |
 | vlogic | supply | | 1.60 V to 1.95 V | counter and input supply; may come up after vdd, and falls only after en (Supply order) |
 | vss | supply | | 0 V | ground, the substrate |
@@ -39,7 +39,8 @@ The pump is a four-stage Dickson chain with a grounded input. In hold, an NMOS c
 | vlogic | 1.60 V | 1.8 V | 1.95 V |
 | Temperature | -20 C | 27 C | 85 C |
 | Clock | | 200 kHz | |
-| Load | | 10 pF in parallel with 10 nA | |
+| Load capacitance | | 10 pF | |
+| Load current | 10 nA | 10 nA | |
 
 The corners below tie process, supply and temperature together: ss at 3.0 V and -20 C (vlogic 1.60 V, MIM and resistors high), tt at 3.3 V and 27 C, ff at 3.6 V and 85 C (vlogic 1.95 V, MIM and resistors low). The crossings that the corners leave out (ss at 3.6 V, ff at 3.0 V, passives against transistors) are in the crossing table (doc/crossings.md).
 
@@ -109,7 +110,7 @@ The counter's hold rises on the len-th falling clock edge after rst_n rises, so 
 
 The plot shows the pump bench at tt on the extracted core and level shifters (the pump bench's tt run in `.ci/run` on commit d27b97c, plotted by measure/plot_output.py as `make datasheet-plots` does from `signoff sim signoff/robustbiaspump.toml pump --corner tt_27C_3v3 --samples 0`). The boost run holds after 500 periods, and the hold run starts in hold.
 
-After hold rises, only the load current discharges the output capacitance, so the output falls along a straight line at Io/CL, 1 mV/us. At tt the model puts the fall from 10.34 V to within 1 % of the 7.56 V hold level at 721 periods (3.6 ms) after hold rises (`make model-fall CORNER=tt_27C_3v3`, model). If the boost interval is too short for the output to settle, the output at the change is lower, as the right-hand curve below shows.
+After hold rises, the output falls toward the hold level more slowly than Io/CL (1 mV/us), because the charge stored in the chain keeps flowing into it through D4. At tt the model puts the fall from 10.34 V to within 1 % of the 7.56 V hold level at 721 periods (3.6 ms) after hold rises (`make model-fall CORNER=tt_27C_3v3`, model). If the boost interval is too short for the output to settle, the output at the change is lower, as the right-hand curve below shows.
 
 ![Model sweeps](model_sweep.png)
 
@@ -243,7 +244,7 @@ With the clock running at 200 kHz the counter draws 210 nA from vlogic at tt, 20
 
 ### Integration rules
 
-- out reaches 12.0 V at ff (3.6 V, 85 C). Its pad and the pad's protection must stand 12.2 V.
+- With at least 10 nA of load, out reaches 12.0 V at ff (3.6 V, 85 C). A lighter load boosts it higher, because the diode drops shrink as the current falls. Its pad and the pad's protection must stand 12.2 V.
 - The route from out to the sensor adds its capacitance to the 10 pF load. Every figure of this datasheet is for 10 pF in parallel with 10 nA, so keep the route's capacitance small against it, or count it in the load.
 - Drop en before you remove vlogic (Supply order). At power-up either supply may come first.
 - The LEF leaves met5 open over the macro except over the counter. Keep your routes off the MIM field, the upper half of the macro, whose stray capacitance the boost level depends on, and away from out.
