@@ -36,7 +36,7 @@ The block benches simulate their blocks as pump_core and ls_up hold them: ls_up 
 | pump | ss, -20 C, 3.6 V (extracted) | boost 11.11 V, hold ratio 0.728, settling 81.8 periods, ripple 2.94 mV, 0.617 uA boost, 0.548 uA hold, switch error -0.249 periods, stress 0.733, worst stack units 0.547 and 0.563 | yes |
 | pump | ff, 85 C, 3.0 V (extracted) | boost 9.71 V, hold ratio 0.733, settling 98.8 periods, ripple 2.88 mV, 0.530 uA boost, 0.470 uA hold, switch error -0.249 periods, stress 0.619, worst stack units 0.489 and 0.499 | yes |
 | powerdown | ss, -20 C, 3.6 V (extracted) | discharge to 0.1 V in 14.9 us (clock stopped as en falls: 13.9 us), power-down current 0.13 nA, stress 0.816, bypass engagement after the restart -0.500 periods | yes |
-| powerdown | ff, 85 C, 3.0 V (extracted) | discharge to 0.1 V in 21.4 us (clock stopped as en falls: 19.5 us), power-down current 2.65 nA from a run before the presence latch, which adds about 0.8 nA at 85 C, stress 0.722, bypass engagement after the restart -0.501 periods | yes |
+| powerdown | ff, 85 C, 3.0 V (extracted) | discharge to 0.1 V in 21.4 us (clock stopped as en falls: 19.5 us), power-down current 2.65 nA from a run before the presence latch, which adds about 0.8 nA at 85 C (datasheet, "Power-down figures"), stress 0.722, bypass engagement after the restart -0.501 periods | yes |
 
 The ls_up current is the clock shifter's, loaded by nocdrv's ck input. nocdrv's switch nodes (p7 and p9) rise above vdd for about a nanosecond at each edge of the NOR output that drives their switch. The 20 ns trapezoidal steps of the earlier bench missed this. It forward-biases the switch's drain junction by at most 0.41 V, where its current is negligible. The stack figure is the worst MIM unit over its 5.0 V rating, 300 ms after a start with 5.1 V on one unit and 5:1 leakage sources.
 
